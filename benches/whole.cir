@@ -1,7 +1,8 @@
 * kamphase whole-circuit bench: the top cell with its real sources and loads
-* parameters: code (0 to 63), vsup (supply), ten (time of the enable edge at the pin)
+* parameters: code (0 to 63), vsup (supply), ten (enable rises at the pin), and toff and ton
+* for a stop and a restart, which by default lie past any run
 
-.param code=26 vsup=1.2 ten=2n
+.param code=26 vsup={vdd} ten=2n toff=1 ton=2
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)-2*floor(code/8)}
@@ -23,7 +24,7 @@ Rpin irefs iref 50
 
 * ENABLE AND TRIM
 * each pin is driven by a kit inverter with its own rise and fall
-Ven enp 0 pwl(0 {vsup} {ten} {vsup} {ten+50p} 0)
+Ven enp 0 pwl(0 {vsup} {ten} {vsup} {ten+50p} 0 {toff} 0 {toff+50p} {vsup} {ton} {vsup} {ton+50p} 0)
 Xenb en enp vdd 0 sg13g2_inv_1
 Vt0 tp0 0 {vsup*(1-bit0)}
 Vt1 tp1 0 {vsup*(1-bit1)}

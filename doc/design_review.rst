@@ -1,0 +1,119 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by reading it against the
+specification and working cases by hand. No circuit was simulated in either
+review. Each finding below is kept with its fix and the bench or test that
+now covers it. Findings R1 to R10 come from the first review, S1 to S3 from
+the second. A part that is not built yet names the part that will carry the
+case, and the case stands in signoff/pending until then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - PMOS gate of stage j on node j-2 carries the inverse of the NMOS
+       gate, so the ring runs in its mirror mode and each ph[k] rises 3T/5
+       after ph[k-1], a 40% spacing error. A bench that sorts edges by
+       arrival hides it.
+     - high
+     - PMOS gate on node j-3, two stages behind the NMOS gate (stage k's
+       PMOS gate on node k+2 mod 5 in spice/core.spice). Phase spacing is
+       measured in pin order.
+     - trim bench rows phase_spacing_code0, _code63 and _trimmed, read in
+       pin order. tests/test_measure.py: mirror-mode edge order must give
+       40%, the right order 0. LVS of the drawn core is still to come.
+   * - R2
+     - A stop that holds every node at the same level restarts from an
+       exact symmetric solution, and the ring then grows from round-off
+       only (31 ns at code 0).
+     - high
+     - en low holds the snapshot n0..n4 = 1 1 0 1 0 with both hold devices
+       on every node, so all nodes see one load.
+     - startup bench, every corner, codes 0 and 63 (schematic now, the
+       extracted core once it is drawn).
+   * - R3
+     - Bias settling (5 to 6.5 ns) plus three periods at code 0 on a 33%
+       slow corner exceeds 20 ns.
+     - high
+     - Bias, DAC and both diodes run whenever vdd and iref are present. en
+       cuts only the stage stacks, mid-way, and releases the hold devices.
+     - startup bench at ss_cold and ff_cold, codes 0 and 63, start and
+       restart printed apart.
+   * - R4
+     - test released as a raw asynchronous reset inside the flop recovery
+       window gives a window of 255 or 257 periods.
+     - medium
+     - test asserted asynchronously and released through two tclk flops.
+     - kamphase_test, its logic bench and the flow (not built yet).
+   * - R5
+     - Icarus rounds each half period to 1 ps, which moves the count by up
+       to 2.
+     - medium
+     - The model places edges at absolute times or runs at 1 fs.
+     - model and counter bench (not built yet).
+   * - R6
+     - In a straight row, nets n3 and n4 span four stage pitches and the
+       others two, which moves their intervals by about 1.5% of T.
+     - medium
+     - Stages interleaved until every fan-out spans the same distance,
+       node capacitance spread budgeted at 0.7 fF. The schematic carries
+       equal 2 fF wire estimates.
+     - drawn core and its extraction (not built yet).
+   * - R7
+     - Flop clock pins and the test load take 134 to 178 uW against the
+       110 uW first allocated.
+     - medium
+     - Budget moved to ring 150, buffers 180, diodes and DAC 90, margin 80.
+     - trim bench power row at tt, with bias, ring and buffer shares.
+   * - R8
+     - At fixed current 1/vdd alone gives +11% at 1.08 V.
+     - medium
+     - No deliberate supply coefficient is placed. The core bench at a
+       fixed current moves the frequency by less than 1% over 1.08 to
+       1.32 V, because the ring's internal swing and the switch drive track
+       the supply.
+     - core bench (fixed_current_low_pct, fixed_current_high_pct), then the
+       pushing rows at every corner.
+   * - R9
+     - Once the core is drawn, a fault patched into its schematic alone
+       moves no simulated figure.
+     - note
+     - A core fault patches the schematic and the layout script together.
+     - drawn core and its faults (not built yet).
+   * - R10
+     - A signed error judged against a lone max passes by being negative.
+     - note
+     - Phase errors are printed as absolute values.
+     - tests/test_measure.py, deviations of both signs.
+   * - S1
+     - With en high while vdd or iref comes up, the stop never acts, and
+       the ring can settle in a dead pattern with floating nodes.
+     - high
+     - en must stay low until vdd and iref have settled, and every stop
+       must hold en low for at least 5 ns. The ring is never started with
+       en high.
+     - startup bench restarts after a 5 ns stop at codes 0 and 63. A
+       power-up with en high is outside the pin rules and is not simulated.
+   * - S2
+     - test raised together with a tclk rising edge may be taken one period
+       late, so the count shifts by one bit and reads half the frequency.
+     - high
+     - test changes only on a falling edge of tclk, and the sequence counts
+       edges from the next rising edge.
+     - kamphase_test, its logic bench and trimtest (not built yet).
+   * - S3
+     - With In at least Ip the skewed ring is no faster than a plain ring,
+       and every row still passes.
+     - medium
+     - Still open. Ip above In was simulated and the ring either stops in
+       a dead pattern or runs in its mirror mode, so the first cut keeps
+       In = 3 Ip (design notes, ring start-up and mode).
+     - core bench row skew_gain against a plain ring of the same cells at
+       the same current. Listed in signoff/pending with its figure.
