@@ -5,12 +5,12 @@
 * in_n from node j-1, in_p from node j-3; en_p and en_n cut the stack mid-way, away from
 * the starving devices' sources, so that the mirror ratio holds while the ring runs
 .subckt nsd_stage in_n in_p out vbp vbn en_p en_n vdd vss
-XMPS sp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 of the 16 diode units, Ip = 0.62 ictl
+XMPS sp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 units against the 16-unit diode, Ip = 0.62 ictl
 XMPE se en_p sp vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ enable
 XMPW out in_p se vdd sg13_lv_pmos w=1u l=0.13u ng=1    $ weak, so In still wins while in_p leads
 XMNW out in_n ne vss sg13_lv_nmos w=3u l=0.13u ng=1    $ strong, In must stay starving-limited at ss, 1.08 V
 XMNE ne en_n sn vss sg13_lv_nmos w=4u l=0.13u ng=1     $ enable
-XMNS sn vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=15    $ 15 of the 8 diode units, In = 1.9 ictl = 3 Ip
+XMNS sn vbn vss vss sg13_lv_nmos w=15u l=0.5u ng=15    $ 15 units against the 8-unit vbn diode, In = 1.9 ictl = 3 Ip
 .ends nsd_stage
 
 * SNAPSHOT HOLD

@@ -1,0 +1,321 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+TARGET_HZ = 400e6
+LOWEST, HIGHEST = 0, 63
+SEARCH_RUNS = 6                 # transients per trim search, retries included
+NOMINAL_VSUP = 1.2
+NOMINAL_TEMP = 27
+SUPPLY_LIMITS = (1.08, 1.32)
+TEMPERATURE_LIMITS = (-20, 85)
+
+# TRANSIENT
+# A 10 ps step limit reads 0.08% slow against 2 ps at tt, code 26, and takes half the time of 5 ps.
+STEP = "10p"
+OUTPUT_FROM = 0.4e-9
+ENABLE_AT = 2e-9                # default ten of the bench netlist
+BIAS_WINDOW = (0.5e-9, 1.8e-9)
+SETTLE_PERIODS = 3
+MEASURE_PERIODS = 3
+SPARE_PERIODS = 1.75            # first edge comes 1.25 periods after enable, plus margin
+
+# The first run of a search has no frequency to go by, so its length is planned from this
+# code 0 frequency scaled by (48 + code). It lies a third below tt, the slowest corner that
+# the trim range covers. A run that still comes out short is repeated once at its own period.
+PLANNING_HZ_CODE0 = 190e6
+PLANNING_MARGIN = 1.1
+
+PHASES = [f"ph{k}" for k in range(5)]
+STARVING = [f"@n.xdut.xcore.x{k}.xmps.nsg13_lv_pmos[ids]" for k in range(5)]
+VECTORS = [f"v({name})" for name in PHASES] + ["v(en)", "i(vdd)"] + STARVING
+STANDARD_CELLS = ("sg13g2_inv_1", "sg13g2_dfrbpq_1")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass
+class Run:
+    name: str
+    code: int
+    frequency: float
+    phase_error: float
+    swing_min: float
+    power: float
+    power_bias: float
+    power_ring: float
+
+
+# SETTINGS
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set, so this bench must run under signoff")
+    return value
+
+
+def library_lines():
+    header = Path(environment("SIGNOFF_HEADER"))
+    netlist = Path(environment("SIGNOFF_NETLIST"))
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+
+    lines = [f".include {header}", f".include {netlist}"]
+    text = netlist.read_text()
+    missing = [cell for cell in STANDARD_CELLS
+               if not re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.IGNORECASE | re.MULTILINE)]
+    if missing:
+        # The kit library comes after the netlist, because ngspice keeps the first definition
+        # of a subcircuit and the netlist's own copies must win.
+        library = Path(environment("PDK_ROOT")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+        if not library.is_file():
+            raise BenchError(f"{library}: no such file, and the netlist lacks {', '.join(missing)}")
+        lines.append(f".include {library}")
+
+    for path in (ROOT / "spice" / "kamphase.spice", ROOT / "benches" / "whole.cir"):
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+        lines.append(f".include {path}")
+    return lines
+
+
+# SIMULATION
+
+class Simulator:
+    def __init__(self, mode):
+        self.mode = mode
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.libraries = library_lines()
+        self.transients = 0
+
+    def deck(self, name, code, vsup, temp, stop):
+        lines = [f"* kamphase ring bench, {self.mode}: code {code}, {vsup:g} V"
+                 + ("" if temp is None else f", {temp:g} C")]
+        lines += self.libraries
+        lines.append(f".param code={code} vsup={vsup:g}")
+        if temp is not None:
+            # A later .temp replaces the one in the header.
+            lines.append(f".temp {temp:g}")
+        lines += [
+            ".control",
+            "save " + " ".join(VECTORS),
+            f"tran {STEP} {stop * 1e9:.1f}n {OUTPUT_FROM * 1e9:.1f}n",
+            f"wrdata {name}.dat " + " ".join(VECTORS),
+            ".endc",
+            ".end",
+        ]
+        return "\n".join(lines) + "\n"
+
+    def transient(self, name, code, vsup, temp, stop):
+        deck = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        data = self.folder / f"{name}.dat"
+        data.unlink(missing_ok=True)
+        deck.write_text(self.deck(name, code, vsup, temp, stop))
+
+        began = time.monotonic()
+        result = subprocess.run(["ngspice", "-b", "-o", log.name, deck.name], cwd=self.folder,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
+                                text=True)
+        self.transients += 1
+        errors = [line for line in log.read_text(errors="replace").splitlines()
+                  if line.lower().startswith("error")] if log.is_file() else []
+        if result.returncode != 0 or errors:
+            reason = errors[0] if errors else result.stderr.strip() or f"exit status {result.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({reason}), see {log}")
+
+        names = PHASES + ["en", "supply"] + [f"starving{k}" for k in range(5)]
+        times, vectors = measure.read_wrdata(data, names)
+        if times[-1] < stop * (1 - 1e-9):
+            raise BenchError(f"{name}: transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
+        report(f"{name}: {time.monotonic() - began:.0f} s")
+        return times, vectors
+
+    def run(self, code, vsup, temp=None, tag="", expected=None):
+        """Simulate one code and reduce it to figures, lengthening the transient once if it was short."""
+        name = f"{self.mode}_code{code}{tag}"
+        period = 1 / expected if expected else 1 / (PLANNING_HZ_CODE0 * (48 + code) / 48)
+        for attempt in range(2):
+            stop = ENABLE_AT + (SETTLE_PERIODS + MEASURE_PERIODS + SPARE_PERIODS) * period * PLANNING_MARGIN
+            stop = np.ceil(stop * 1e10) / 1e10
+            times, vectors = self.transient(name, code, vsup, temp, stop)
+            edges, enabled = running_edges(times, vectors, vsup)
+            if len(edges) >= SETTLE_PERIODS + MEASURE_PERIODS + 1:
+                return figures(name, code, vsup, times, vectors, edges, enabled)
+            if len(edges) < 2 or attempt:
+                raise BenchError(f"{name}: {len(edges)} ph0 edges after enable, "
+                                 f"{SETTLE_PERIODS + MEASURE_PERIODS + 1} needed")
+            period = (edges[-1] - edges[0]) / (len(edges) - 1)
+            report(f"{name}: too short at {1e-6 / period:.1f} MHz, run again")
+
+
+def report(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+# FIGURES OF ONE RUN
+
+def running_edges(times, vectors, vsup):
+    enable = measure.rising_crossings(times, vectors["en"], vsup / 2)
+    if len(enable) != 1:
+        raise MeasureError(f"enable rises {len(enable)} times, once expected")
+    edges = measure.rising_crossings(times, vectors["ph0"], vsup / 2)
+    return edges[edges > enable[0]], enable[0]
+
+
+def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
+    start, stop = measure.measured_periods(ph0_edges, MEASURE_PERIODS)
+    edges = [ph0_edges] + [measure.rising_crossings(times, vectors[pin], vsup / 2) for pin in PHASES[1:]]
+    phases = [vectors[pin] for pin in PHASES]
+
+    if BIAS_WINDOW[1] >= enabled:
+        raise MeasureError(f"{name}: enable at {enabled:.4g} s falls inside the bias window")
+    power = measure.supply_power_uw(times, vectors["supply"], vsup, start, stop)
+    starving = [measure.average(times, vectors[f"starving{k}"], start, stop) for k in range(5)]
+    ring = sum(starving) * vsup * 1e6
+    if not all(current > 0 for current in starving) or ring >= power:
+        raise MeasureError(f"{name}: starving currents {starving} A do not fit a supply power of {power:.1f} uW")
+
+    run = Run(
+        name=name,
+        code=code,
+        frequency=measure.frequency(ph0_edges, MEASURE_PERIODS),
+        phase_error=measure.phase_error_pct(edges, start, stop),
+        swing_min=measure.swing_min_pct(times, phases, vsup, start, stop),
+        power=power,
+        power_bias=measure.supply_power_uw(times, vectors["supply"], vsup, *BIAS_WINDOW),
+        power_ring=ring,
+    )
+    report(f"{name}: {run.frequency / 1e6:.2f} MHz, phase error {run.phase_error:.3f}%, "
+           f"swing {run.swing_min:.1f}%, {run.power:.1f} uW")
+    return run
+
+
+# TRIM SEARCH
+
+def trim(simulator, vsup, temp=None):
+    """Codes 0 and 63, then the interpolated code and its neighbours toward 400 MHz."""
+    runs = {}
+    budget = SEARCH_RUNS
+
+    def simulate(code, expected=None):
+        nonlocal budget
+        if code not in runs:
+            if budget <= 0:
+                return None
+            before = simulator.transients
+            runs[code] = simulator.run(code, vsup, temp, expected=expected)
+            budget -= simulator.transients - before
+        return runs[code]
+
+    high = simulate(HIGHEST)
+    low = simulate(LOWEST, expected=high.frequency * 48 / (48 + HIGHEST))
+    if high.frequency <= low.frequency:
+        raise BenchError(f"frequency falls with code: {low.frequency / 1e6:.1f} MHz at code 0, "
+                         f"{high.frequency / 1e6:.1f} MHz at code 63")
+
+    def interpolated(code):
+        return low.frequency + (high.frequency - low.frequency) * code / HIGHEST
+
+    guess = (TARGET_HZ - low.frequency) / (high.frequency - low.frequency) * HIGHEST
+    code = int(np.clip(round(guess), LOWEST, HIGHEST))
+    current = simulate(code, expected=interpolated(code))
+    while current is not None:
+        step = 1 if current.frequency < TARGET_HZ else -1
+        neighbour = code + step
+        if not LOWEST <= neighbour <= HIGHEST:
+            break
+        ratio = (48 + neighbour) / (48 + code)
+        following = simulate(neighbour, expected=current.frequency * ratio)
+        if following is None:
+            break
+        code, previous, current = neighbour, current, following
+        if (previous.frequency - TARGET_HZ) * (current.frequency - TARGET_HZ) <= 0:
+            break
+
+    best = min(runs.values(), key=lambda run: abs(run.frequency - TARGET_HZ))
+    report(f"trimmed to code {best.code} after {len(runs)} codes: "
+           + ", ".join(f"{c}: {r.frequency / 1e6:.2f}" for c, r in sorted(runs.items())))
+    return best, low, high
+
+
+# MODES
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def bench_trim(simulator):
+    vsup = float(environment("SIGNOFF_VDD"))
+    best, low, high = trim(simulator, vsup)
+    figure("code", best.code)
+    figure("freq_error_pct", (best.frequency / TARGET_HZ - 1) * 100)
+    figure("swing_min_pct", best.swing_min)
+    figure("phase_error_code0_pct", low.phase_error)
+    figure("phase_error_code63_pct", high.phase_error)
+    figure("phase_error_trim_pct", best.phase_error)
+    figure("power_uw", best.power)
+    figure("f0_mhz", low.frequency / 1e6)
+    figure("f63_mhz", high.frequency / 1e6)
+    figure("f_trim_mhz", best.frequency / 1e6)
+    figure("power_bias_uw", best.power_bias)
+    figure("power_ring_uw", best.power_ring)
+    figure("power_buffer_uw", best.power - best.power_bias - best.power_ring)
+
+
+def bench_pushing(simulator):
+    best, _, _ = trim(simulator, NOMINAL_VSUP)
+    low, high = (simulator.run(best.code, vsup, tag=f"_{vsup:g}V", expected=best.frequency)
+                 for vsup in SUPPLY_LIMITS)
+    figure("code", best.code)
+    figure("f_nominal_mhz", best.frequency / 1e6)
+    figure("low_pct", (low.frequency / best.frequency - 1) * 100)
+    figure("high_pct", (high.frequency / best.frequency - 1) * 100)
+
+
+def bench_drift(simulator):
+    vsup = float(environment("SIGNOFF_VDD"))
+    best, _, _ = trim(simulator, vsup, NOMINAL_TEMP)
+    cold, hot = (simulator.run(best.code, vsup, temp, tag=f"_{temp:g}C", expected=best.frequency)
+                 for temp in TEMPERATURE_LIMITS)
+    figure("code", best.code)
+    figure("cold_pct", (cold.frequency / best.frequency - 1) * 100)
+    figure("hot_pct", (hot.frequency / best.frequency - 1) * 100)
+
+
+MODES = {"trim": bench_trim, "pushing": bench_pushing, "drift": bench_drift}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        print(f"usage: ring.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    began = time.monotonic()
+    try:
+        simulator = Simulator(arguments[0])
+        MODES[arguments[0]](simulator)
+    except (BenchError, MeasureError) as error:
+        print(f"ring.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    report(f"{arguments[0]}: {simulator.transients} transients in {time.monotonic() - began:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,131 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import startup_post  # noqa: E402
+import typ_post  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from test_measure import PERIOD, VSUP, clock  # noqa: E402
+
+STEP = 2e-12
+
+
+def write_wrdata(path, time, vectors):
+    columns = []
+    for value in vectors:
+        columns += [time, value]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def ring_phases(time, fractions, amplitude=1.0):
+    middle = VSUP / 2
+    return [middle + amplitude * (clock(time, PERIOD / 4 + fraction * PERIOD) - middle)
+            for fraction in fractions]
+
+
+# TYPICAL RUN
+
+def typical(tmp_path, fractions, current=-300e-6):
+    time = np.arange(0, 12 * PERIOD, STEP)
+    phases = ring_phases(time, fractions)
+    path = tmp_path / "typ"
+    write_wrdata(path, time, phases + [np.full_like(time, current)])
+    return typ_post.figures(path, VSUP)
+
+
+def test_typ_known_ring(tmp_path):
+    results = typical(tmp_path, [0, 0.2, 0.4, 0.6, 0.8])
+    assert results["freq_mhz"] == pytest.approx(400, rel=1e-3)
+    assert results["phase_error_pct"] < 0.1
+    assert results["supply_ua"] == pytest.approx(300, rel=1e-3)
+    assert results["power_uw"] == pytest.approx(360, rel=1e-3)
+
+
+@pytest.mark.parametrize("late, early", [(1, 3), (3, 1)])
+def test_typ_worst_spacing_either_order(tmp_path, late, early):
+    fractions = [0, 0.2, 0.4, 0.6, 0.8]
+    fractions[late] += 0.03
+    fractions[early] -= 0.06
+    results = typical(tmp_path, fractions)
+    assert results["phase_error_pct"] == pytest.approx(6, abs=0.1)
+    assert results[f"spacing_ph{early}_pct"] == pytest.approx(-6, abs=0.1)
+
+
+def test_typ_mirror_order_fails_spacing(tmp_path):
+    results = typical(tmp_path, [0, 0.6, 0.2, 0.8, 0.4])
+    assert results["phase_error_pct"] == pytest.approx(40, abs=0.5)
+
+
+def test_typ_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        typ_post.figures(tmp_path / "typ", VSUP)
+
+
+# START-UP
+
+def startup_waves(full_from, restart_full_from):
+    """en rises at 1 ns, falls at 23 ns and rises at 28 ns; the ring swings half-way until full_from."""
+    time = np.arange(0, 50e-9, STEP)
+    enable = np.interp(time, [0, 0.99e-9, 1.01e-9, 22.99e-9, 23.01e-9, 27.99e-9, 28.01e-9],
+                       [0, 0, VSUP, VSUP, 0, 0, VSUP])
+    fractions = [0, 0.2, 0.4, 0.6, 0.8]
+    full = ring_phases(time, fractions)
+    half = ring_phases(time, fractions, amplitude=0.5)
+    running = ((time > 1e-9) & (time < 23e-9)) | (time > 28e-9)
+    swinging = ((time >= full_from) & (time < 23e-9)) | (time >= restart_full_from)
+    phases = []
+    for index in range(5):
+        value = np.where(swinging, full[index], half[index])
+        value = np.where(running, value, VSUP * (index % 2))
+        phases.append(value)
+    return time, enable, phases
+
+
+def write_startup(folder, code, full_from, restart_full_from):
+    time, enable, phases = startup_waves(full_from, restart_full_from)
+    write_wrdata(folder / f"startup_code{code}", time, [enable] + phases)
+
+
+def test_startup_known_times(tmp_path):
+    # ph0 rises at 0.625 + n * 2.5 ns; a period counts once every phase reaches both
+    # levels inside it, so full swing from 8.0 ns first counts for 8.125 to 10.625 ns
+    write_startup(tmp_path, 0, 8.0e-9, 33.0e-9)
+    write_startup(tmp_path, 63, 3.0e-9, 28.1e-9)
+    results = startup_post.figures(tmp_path, VSUP)
+    assert results["start_code0_ns"] == pytest.approx(10.625 - 1.0, abs=0.02)
+    assert results["restart_code0_ns"] == pytest.approx(35.625 - 28.0, abs=0.02)
+    assert results["start_code63_ns"] == pytest.approx(5.625 - 1.0, abs=0.02)
+    assert results["restart_code63_ns"] == pytest.approx(30.625 - 28.0, abs=0.02)
+    assert results["time_ns"] == pytest.approx(9.625, abs=0.02)
+
+
+def test_startup_worst_in_either_code(tmp_path):
+    write_startup(tmp_path, 0, 3.0e-9, 28.1e-9)
+    write_startup(tmp_path, 63, 8.0e-9, 33.0e-9)
+    assert startup_post.figures(tmp_path, VSUP)["time_ns"] == pytest.approx(9.625, abs=0.02)
+
+
+def test_startup_never_full_swing_fails(tmp_path):
+    write_startup(tmp_path, 0, 60e-9, 60e-9)
+    write_startup(tmp_path, 63, 3.0e-9, 28.1e-9)
+    with pytest.raises(MeasureError):
+        startup_post.figures(tmp_path, VSUP)
+
+
+def test_startup_missing_code_fails(tmp_path):
+    write_startup(tmp_path, 0, 3.0e-9, 28.1e-9)
+    with pytest.raises(MeasureError):
+        startup_post.figures(tmp_path, VSUP)
+
+
+def test_startup_garbled_file_fails(tmp_path):
+    write_startup(tmp_path, 63, 3.0e-9, 28.1e-9)
+    (tmp_path / "startup_code0").write_text("0 0 0 0\n1e-9 x 1e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        startup_post.figures(tmp_path, VSUP)
