@@ -27,7 +27,7 @@ check-netlists:
 
 # TYPICAL RUN
 typ:
-	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at code=$(TRIM),vsup=$(VDD),temp=$(T)
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at code=$(TRIM) --at vdd=$(VDD) --at temp=$(T)
 
 # SIGN-OFF
 signoff:

@@ -1,3 +1,5 @@
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -179,3 +181,19 @@ def startup_time(time, enable, phases, vsup):
                for value in phases):
             return end - enabled
     raise MeasureError("no ph0 period after enable reaches full swing on every phase")
+
+
+# POST SCRIPTS
+
+def post_main(name, compute):
+    """Print the figures of compute(folder, vsup) for the run that signoff just made."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if not folder or not vdd:
+        sys.exit(f"{name}: SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    try:
+        results = compute(Path(folder), float(vdd))
+    except MeasureError as error:
+        sys.exit(f"{name}: {error}")
+    for figure, value in results.items():
+        print(f"{figure} = {value:.5g}")

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Start-up figures from the waveforms that benches/startup.sp writes."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import MeasureError, read_wrdata, rising_crossings, startup_time  # noqa: E402
+from measure import MeasureError, post_main, read_wrdata, rising_crossings, startup_time  # noqa: E402
 
 NAMES = ["en", "ph0", "ph1", "ph2", "ph3", "ph4"]
 CODES = (0, 63)
@@ -36,18 +35,5 @@ def figures(folder, vsup):
     return results
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("startup_post: SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    try:
-        results = figures(folder, float(vdd))
-    except MeasureError as error:
-        sys.exit(f"startup_post: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.4g}")
-
-
 if __name__ == "__main__":
-    main()
+    post_main("startup_post", figures)

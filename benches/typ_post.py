@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 """Frequency, phase spacing and supply current from the waveforms that benches/typ.sp writes."""
 
-import os
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import (MeasureError, frequency, measured_periods, phase_deviations,  # noqa: E402
+from measure import (frequency, measured_periods, phase_deviations, post_main,  # noqa: E402
                      read_wrdata, rising_crossings, supply_power_uw)
 
 NAMES = ["ph0", "ph1", "ph2", "ph3", "ph4", "i(vdd)"]
@@ -29,18 +28,5 @@ def figures(path, vsup):
     return results
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if not folder or not vdd:
-        sys.exit("typ_post: SIGNOFF_DIR and SIGNOFF_VDD must be set")
-    try:
-        results = figures(Path(folder) / "typ", float(vdd))
-    except MeasureError as error:
-        sys.exit(f"typ_post: {error}")
-    for name, value in results.items():
-        print(f"{name} = {value:.5g}")
-
-
 if __name__ == "__main__":
-    main()
+    post_main("typ_post", lambda folder, vsup: figures(folder / "typ", vsup))

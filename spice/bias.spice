@@ -2,11 +2,11 @@
 * written by spice/dac_gen.py
 
 .subckt bias iref vrefn vdd vss
-XRpin iref vrefn vss rsil w=1u l=10u b=0 m=1   $ pin route, 80 ohm
+XRpin iref vrefn vss rsil w=1u l=10u b=0 m=1   $ pin route, 78 ohm
 
 * DIODE UNITS
-XUd0 sd0 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
-XSd0 vrefn vdd sd0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XUd0 sd0 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1   $ 8 um2 gives sigma(I) of 1.1 to 1.4%, and the long L holds 0.5 uA down to 0.43 V
+XSd0 vrefn vdd sd0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ drops 13 mV at 0.5 uA, ss, -20 C, and every unit has the same one
 XUd1 sd1 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 XSd1 vrefn vdd sd1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XUd2 sd2 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1

@@ -4,8 +4,8 @@
 .subckt dac vrefn ictl trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
 
 * TRIM INPUT BUFFERS
-XIN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-XIP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+XIN0 trimb0 trim0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ static input, so near minimum size
+XIP0 trimb0 trim0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1   $ static input, so near minimum size
 XBN0 gate0 trimb0 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XBP0 gate0 trimb0 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XIN1 trimb1 trim1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
@@ -30,8 +30,8 @@ XBN5 gate5 trimb5 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XBP5 gate5 trimb5 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 
 * BASE UNITS
-XUb0 sb0 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
-XSb0 ictl vdd sb0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
+XUb0 sb0 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1   $ 8 um2 gives sigma(I) of 1.1 to 1.4%, and the long L holds 0.5 uA down to 0.43 V
+XSb0 ictl vdd sb0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1   $ drops 13 mV at 0.5 uA, ss, -20 C, and every unit has the same one
 XUb1 sb1 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
 XSb1 ictl vdd sb1 vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XUb2 sb2 vrefn vss vss sg13_lv_nmos w=0.5u l=16u ng=1
