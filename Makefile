@@ -11,7 +11,7 @@ TRIM ?= 26
 VDD ?= 1.2
 T ?= 27
 
-.PHONY: all netlists check-netlists typ signoff unit test corners layout trimtest
+.PHONY: all netlists check-netlists typ signoff signoff-test unit test corners layout trimtest
 
 all: netlists
 
@@ -36,7 +36,9 @@ signoff:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: check-netlists unit
+test: check-netlists signoff-test unit
+
+signoff-test:
 	@echo "== signoff/pending: rows and parts not met or not built yet"; cat signoff/pending; echo
 	@mkdir -p build
 	@$(SIGNOFF) run $(CONFIG) 2>&1 | tee build/signoff-run.log; \
@@ -48,4 +50,4 @@ test: check-netlists unit
 
 # NOT BUILT YET
 corners layout trimtest:
-	@echo "make $@: not built yet, see the rows under 'kamphase' keys with no colon in signoff/pending"; exit 1
+	@echo "make $@: not built yet, listed in signoff/pending"; exit 1

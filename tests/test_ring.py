@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import ring  # noqa: E402
+
+
+class FakeSimulator:
+    """Frequency proportional to (48 + code), with an optional bow, one transient a code."""
+
+    def __init__(self, hz_per_unit, bow=0.0):
+        self.hz_per_unit = hz_per_unit
+        self.bow = bow
+        self.transients = 0
+        self.codes = []
+
+    def run(self, code, vsup, temp=None, tag="", expected=None):
+        self.transients += 1
+        self.codes.append(code)
+        frequency = self.hz_per_unit * (48 + code) * (1 + self.bow * code * (63 - code) / 63 ** 2)
+        return ring.Run(name=f"code{code}", code=code, frequency=frequency, phase_error=0.0,
+                        swing_min=100.0, power=300.0, power_bias=80.0, power_ring=70.0)
+
+
+def nearest_code(simulator):
+    frequencies = {code: simulator.run(code, 1.2).frequency for code in range(64)}
+    return min(frequencies, key=lambda code: abs(frequencies[code] - ring.TARGET_HZ))
+
+
+@pytest.mark.parametrize("hz_per_unit, bow", [(400e6 / 69, 0.0), (400e6 / 80, 0.0),
+                                              (400e6 / 60, 0.08), (400e6 / 90, -0.08)])
+def test_search_finds_nearest_code(hz_per_unit, bow):
+    simulator = FakeSimulator(hz_per_unit, bow)
+    best, low, high = ring.trim(simulator, 1.2)
+    assert (low.code, high.code) == (0, 63)
+    assert best.code == nearest_code(FakeSimulator(hz_per_unit, bow))
+    assert simulator.transients <= ring.SEARCH_RUNS
+
+
+def test_search_stops_at_its_count():
+    # a strong bow puts the interpolated guess far off, so the walk runs out of transients
+    simulator = FakeSimulator(400e6 / 75, bow=0.9)
+    ring.trim(simulator, 1.2)
+    assert simulator.transients == ring.SEARCH_RUNS
+
+
+def test_search_rejects_falling_frequency():
+    simulator = FakeSimulator(400e6 / 69)
+    simulator.hz_per_unit = -simulator.hz_per_unit
+    with pytest.raises(ring.BenchError):
+        ring.trim(simulator, 1.2)
+
+
+@pytest.mark.parametrize("hz_per_unit", [400e6 / 40, 400e6 / 120])
+def test_search_out_of_range_ends_at_a_limit(hz_per_unit):
+    best, _, _ = ring.trim(FakeSimulator(hz_per_unit), 1.2)
+    assert best.code in (0, 63)

@@ -35,8 +35,40 @@ same ground. Every figure here is from the schematic.
   and vbn made the period settle over 10 ns after enable. They were removed,
   and the period now settles within three periods.
 
+## DAC and bias
+
+- **Slow operating points in the DAC bench.** Direct Newton never converged
+  on the DAC netlist from a cold start, and its failed iterations cost as much
+  as the gmin stepping that followed (1.3 s a code). The bench sets
+  `.option noopiter` (0.6 s a code) and takes each code's current at the end
+  of a 5 ns transient, printing its spread as settle_lsb, because a failed
+  operating point silently becomes a transient one. One code at ss_cold in one
+  mismatch sample failed both kinds of gmin stepping and converged by source
+  stepping, with a flat transient.
+- **Netlist parsed again for every code.** alterparam and reset re-read the
+  whole netlist (about 1 s a code). The bench alters the trim sources in place.
+- The unit was kept at w=0.5u l=16u (8 um2). Unit current sigma came to 1.1
+  to 1.4% over 120 units and two seeds per corner (worst at ss_cold). The
+  1u/8u and 2u/4u shapes of the same area gave 1.5 to 1.8% and 2.0 to 3.2%.
+  With ictl at 0.43 V at ss, -20 C, 1.08 V, code 63 gives 0.68% less current
+  than at 0.6 V, and the series switch drops 13 mV there.
+
 ## Run cost
 
-- One whole-circuit transient of 25 ns (bias, DAC, core and the bench's six
-  flops) takes 78 s on one core at tt, against the 40 s the plan assumed. The
-  DAC's 302 static devices take about half of it.
+Times on one core of this machine, schematic, with other runs sharing it.
+
+| Run | Time |
+|---|---|
+| whole-circuit transient of 25 ns, 5 ps step | 78 s idle |
+| whole-circuit transient of 25 ns, 10 ps step (0.08% slow against 2 ps) | 38 s |
+| trim bench at tt, 4 to 5 transients | 154 to 220 s |
+| pushing bench at tt, 6 transients | 299 s |
+| drift bench at tt, 6 transients | 284 s |
+| startup bench at tt, two 50 ns transients at 5 ps | 355 s |
+| dac bench at tt, 64 codes | 36 s idle, 55 to 70 s loaded |
+| core bench at tt, three supplies with the plain ring beside it | 139 s |
+
+The plan assumed 40 s for a whole-circuit transient, 5 minutes for a bench
+run and 0.3 minutes for a DAC run. The step of 10 ps meets the first. The DAC
+run takes about three times its estimate, so its 32 runs cost about 30 CPU
+minutes, and the planted DAC fault repeats them.
