@@ -34,13 +34,27 @@ planned and not built yet.
 
 ## Results
 
-All figures are from the schematic with estimated wire loads, in the runs
-named. Corners and mismatch are not closed yet, and the rows still open are
-listed in signoff/pending.
+All figures are from the schematic with estimated wire loads, in the benches
+named, from one whole `signoff run signoff/kamphase.toml` (four corners, four
+mismatch samples for the trim bench and eight for the dac bench) except the
+last row, which is `make typ`. Corners and mismatch are not closed yet, and
+the rows still open are listed in signoff/pending.
 
 | Figure | Value | Limit | Run |
 |---|---|---|---|
-| RESULTS_TABLE | | | |
+| Trimmed frequency error, tt (function_typical) | +0.58% at code 21 (402.3 MHz) | within 1.5% | trim bench, tt, schematic |
+| Trimmed frequency error, 4 corners x 4 mismatch samples | -0.92 to +0.64% | within 1.5% | trim bench, all corners, schematic |
+| Frequency at code 0 and 63, tt | 294.4 and 605.5 MHz | | trim bench, tt, schematic |
+| Phase spacing error at the trimmed code, tt, no mismatch | 0.004% of T | 3% | trim bench, tt, schematic |
+| Phase spacing error with mismatch, worst | 4.07% (code 0), 10.12% (code 63), 4.53% (trimmed) | 3% | trim bench, all corners, schematic; unmet, pending |
+| Smallest swing of the five phases | 101.6% of vdd | at least 90% | trim bench, all corners, schematic |
+| Power at the trimmed code, tt | 336 uW (bias 85, ring 75, buffers 177) | 500 uW | trim bench, tt, schematic |
+| Supply pushing, 1.08 and 1.32 V from 1.2 V | +0.83 to +3.07%, -2.47 to -0.13% | within 8% (stretch 3%) | pushing bench, all corners, schematic |
+| Temperature drift, -20 and 85 C from 27 C | -4.55 to -2.01%, +2.64 to +6.39% | within 10% (stretch 4%) | drift bench, all corners, schematic |
+| Start-up time, worst of start and restart at codes 0 and 63 | 7.44 ns at tt, 8.49 ns worst (ss_cold) | 20 ns | startup bench, all corners, schematic |
+| DAC smallest step, 8 mismatch samples a corner | 0.84 LSB (DNL 0.16, INL 0.15 LSB worst) | above 0 | dac bench, all corners, schematic |
+| Skewed ring over a plain ring of the same cells, 37 uA, 1.2 V | -16.6% (441.6 against 529.7 MHz) | at least 0 | core bench, tt, schematic; unmet, pending |
+| Code 37 at 1.2 V, 27 C | 480.8 MHz, 336.0 uA, phases within 0.005% of T/5 | | make typ TRIM=37, schematic |
 
 ## Use
 

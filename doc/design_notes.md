@@ -67,6 +67,7 @@ Times on one core of this machine, schematic, with other runs sharing it.
 | startup bench at tt, two 50 ns transients at 5 ps | 355 s |
 | dac bench at tt, 64 codes | 36 s idle, 55 to 70 s loaded |
 | core bench at tt, three supplies with the plain ring beside it | 139 s |
+| whole `signoff run` on 8 cores: 4 corners, 4 mismatch samples of the trim bench, 8 of the dac bench, the planted DAC fault | 1147 s (spec 960 s, fault 186 s) |
 
 The plan assumed 40 s for a whole-circuit transient, 5 minutes for a bench
 run and 0.3 minutes for a DAC run. The step of 10 ps meets the first. The DAC
