@@ -68,8 +68,10 @@ Times on one core of this machine, schematic, with other runs sharing it.
 | dac bench at tt, 64 codes | 36 s idle, 55 to 70 s loaded |
 | core bench at tt, three supplies with the plain ring beside it | 139 s |
 | whole `signoff run` on 8 cores: 4 corners, 4 mismatch samples of the trim bench, 8 of the dac bench, the planted DAC fault | 1147 s (spec 960 s, fault 186 s) |
+| whole CI (`.ci/run` on a clean clone with an empty HOME: installs, netlist check, pytest, `signoff run`) on 8 cores | 1141 s (spec 953 s, fault 183 s) |
 
 The plan assumed 40 s for a whole-circuit transient, 5 minutes for a bench
-run and 0.3 minutes for a DAC run. The step of 10 ps meets the first. The DAC
+run, 0.3 minutes for a DAC run and 27 minutes for the whole CI run, which
+took 19 minutes. The step of 10 ps meets the first. The DAC
 run takes about three times its estimate, so its 32 runs cost about 30 CPU
 minutes, and the planted DAC fault repeats them.
