@@ -75,10 +75,10 @@ case, and the case stands in signoff/pending until then.
    * - R8
      - At fixed current 1/vdd alone gives +11% at 1.08 V.
      - medium
-     - No deliberate supply coefficient is placed. The core bench at a
-       fixed current moves the frequency by less than 1% over 1.08 to
-       1.32 V, because the ring's internal swing and the switch drive track
-       the supply.
+     - No deliberate supply coefficient is placed. At a fixed 37 uA the
+       core bench (tt, schematic, whole signoff run) moves the frequency by
+       +0.56% at 1.08 V and -0.87% at 1.32 V; why it is this flat was not
+       analysed.
      - core bench (fixed_current_low_pct, fixed_current_high_pct), then the
        pushing rows at every corner.
    * - R9

@@ -55,23 +55,27 @@ same ground. Every figure here is from the schematic.
 
 ## Run cost
 
-Times on one core of this machine, schematic, with other runs sharing it.
+Times on this machine, schematic. Each bench runs one ngspice at a time on
+one core; the bench times at tt come from the whole `signoff run` of
+2026-12-25, in which eight runs shared the eight cores (the bench's own
+count of seconds, or its files' times for the startup, dac and core decks).
 
-| Run | Time |
-|---|---|
-| whole-circuit transient of 25 ns, 5 ps step | 78 s idle |
-| whole-circuit transient of 25 ns, 10 ps step (0.08% slow against 2 ps) | 38 s |
-| trim bench at tt, 4 to 5 transients | 154 to 220 s |
-| pushing bench at tt, 6 transients | 299 s |
-| drift bench at tt, 6 transients | 284 s |
-| startup bench at tt, two 50 ns transients at 5 ps | 355 s |
-| dac bench at tt, 64 codes | 36 s idle, 55 to 70 s loaded |
-| core bench at tt, three supplies with the plain ring beside it | 139 s |
-| whole `signoff run` on 8 cores: 4 corners, 4 mismatch samples of the trim bench, 8 of the dac bench, the planted DAC fault | 1147 s (spec 960 s, fault 186 s) |
-| whole CI (`.ci/run` on a clean clone with an empty HOME: installs, netlist check, pytest, `signoff run`) on 8 cores | 1141 s (spec 953 s, fault 183 s) |
+| Run | Time | Timed in |
+|---|---|---|
+| whole-circuit transient of 25 ns, 5 ps step | 78 s | one deck alone on an idle machine |
+| whole-circuit transient of 25 ns, 10 ps step (0.08% slow against 2 ps) | 38 s | one deck alone |
+| trim bench at tt, 4 transients | 138 s | whole signoff run |
+| pushing bench at tt, 6 transients | 197 s | whole signoff run |
+| drift bench at tt, 6 transients | 208 s | whole signoff run |
+| startup bench at tt, two 50 ns transients at 10 ps | 134 s | whole signoff run |
+| dac bench at tt, 64 codes | 29 s | whole signoff run |
+| core bench at tt, three supplies with the plain ring beside it | 96 s | whole signoff run |
+| whole `signoff run` on 8 cores: 4 corners, 4 mismatch samples of the trim bench, 8 of the dac bench, the planted DAC fault | 1147 s (spec 960 s, fault 186 s) | itself |
+| whole CI (`.ci/run` on a clean clone with an empty HOME: installs, netlist check, pytest, `signoff run`) on 8 cores | 1141 s (spec 953 s, fault 183 s) | itself |
 
 The plan assumed 40 s for a whole-circuit transient, 5 minutes for a bench
 run, 0.3 minutes for a DAC run and 27 minutes for the whole CI run, which
-took 19 minutes. The step of 10 ps meets the first. The DAC
-run takes about three times its estimate, so its 32 runs cost about 30 CPU
-minutes, and the planted DAC fault repeats them.
+took 19 minutes. The step of 10 ps meets the first. In the whole signoff run
+a DAC run took 29 to 75 s, 1.6 to 4 times its estimate, and its 36 runs (four
+corners and eight samples at each) cost 27 CPU minutes; the planted DAC fault
+repeats part of them.
