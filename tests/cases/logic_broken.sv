@@ -1,0 +1,4 @@
+module kamphase_test_tb;
+    logic tclk
+    initial $finish;
+endmodule

@@ -104,12 +104,12 @@ sign-off alone.
 
 ## Tools
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Magic
-and netgen, python3 with numpy, pytest and the klayout module, and the
-machine's `signoff` command. signoff is the project's sign-off. Its last line
-decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is listed in signoff/pending, and CI accepts it while the design
-is incomplete.
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Icarus
+Verilog 13, Magic and netgen, python3 with numpy, pytest and the klayout
+module, and the machine's `signoff` command. signoff is the project's
+sign-off. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that everything that failed is listed in signoff/pending, and CI accepts
+it while the design is incomplete.
 
 ## Files
 
@@ -122,6 +122,7 @@ is incomplete.
 | layout/core.tcl | the drawn core, Magic Tcl on the kit's device generators |
 | layout/rules.py | our own LU.b and wide-metal spacing check |
 | benches/ | ngspice decks, the trim search, the modes bench, the corner sweep and the measurement code |
+| benches/kamphase_test_tb.sv, benches/logic.py | the self-checking Icarus bench of rtl/kamphase_test.sv on the model, with its reset test, and its driver |
 | signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
 | doc/design_review.rst | review findings and what covers them |
 | doc/design_notes.md | design failures met, with cause and fix |
