@@ -49,7 +49,13 @@ module kamphase_test (
         else             divider <= divider + 1'b1;
     end
 
+    // The flow defines the divided clock on this buffer's output, because the clock tree
+    // builder fails on a generated clock at the output of the divider register.
+`ifdef SG13G2_CELLS
+    sg13g2_buf_1 ring_clock_buffer (.A(divider[1]), .X(ring_clk));
+`else
     assign ring_clk = divider[1];
+`endif
 
     // RING COUNTER
     // The ring flops leave reset at any phase of the ring. Only the divider's own phase
