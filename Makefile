@@ -14,7 +14,7 @@ TRIM ?= 11
 VDD ?= 1.2
 T ?= 27
 
-.PHONY: all netlists check-netlists typ signoff signoff-test unit test rules corners layout layout-gds layout-png trimtest
+.PHONY: all netlists check-netlists typ signoff signoff-test unit test rules corners layout layout-gds layout-png flow trimtest
 
 all: netlists
 
@@ -89,6 +89,10 @@ rules:
 # CASES runs some of them (see benches/corners.py --list)
 corners:
 	$(PYTHON) benches/corners.py $(CASES)
+
+# TEST LOGIC FLOW
+flow:
+	bash flow/run.sh build/flow
 
 # NOT BUILT YET
 trimtest:

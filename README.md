@@ -92,6 +92,17 @@ doc/core_layout.png.
 mismatch and runs the crossings outside CI, about an hour of CPU, and
 writes build/corners/corners.md (doc/corners.md holds the recorded run).
 
+The test block (rtl/kamphase_test.sv) is placed and routed by the stock
+OpenROAD flow for ihp-sg13g2 with
+
+    make flow
+
+which writes build/flow and times the routed block at the slow and at the
+fast Liberty corner, each in its own OpenSTA session with a 5% derate. It
+prints the worst setup and hold slack, recovery and removal included, and
+the router's violation count. These are the figures of the flow bench in
+signoff/kamphase.toml. A run takes about one CPU minute.
+
 The tests are
 
     make test
@@ -106,7 +117,9 @@ sign-off alone.
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, Magic
 and netgen, python3 with numpy, pytest and the klayout module, and the
-machine's `signoff` command. signoff is the project's sign-off. Its last line
+machine's `signoff` command. The test block's flow needs
+OpenROAD-flow-scripts at $FLOW_HOME (/opt/orfs/flow unless set) with
+openroad and yosys on the path. signoff is the project's sign-off. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, and CI accepts it while the design
 is incomplete.
@@ -121,6 +134,7 @@ is incomplete.
 | spice/kamphase.spice | analog top with wire loads between blocks and the test-tap dummies |
 | layout/core.tcl | the drawn core, Magic Tcl on the kit's device generators |
 | layout/rules.py | our own LU.b and wide-metal spacing check |
+| flow/ | ORFS configuration, constraints and timing script of the test block, and the reader of its figures |
 | benches/ | ngspice decks, the trim search, the modes bench, the corner sweep and the measurement code |
 | signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
 | doc/design_review.rst | review findings and what covers them |
