@@ -14,7 +14,7 @@ TRIM ?= 11
 VDD ?= 1.2
 T ?= 27
 
-.PHONY: all netlists check-netlists typ signoff signoff-test unit test rules corners layout layout-gds layout-png flow trimtest
+.PHONY: all netlists check-netlists typ signoff signoff-test unit test rules corners layout layout-gds layout-png flow trimtest curves
 
 all: netlists
 
@@ -94,6 +94,15 @@ corners:
 flow:
 	bash flow/run.sh build/flow
 
-# NOT BUILT YET
+# TESTER TRIM
+# simulates the model and trim benches at every corner (about 30 CPU minutes, JOBS at a time),
+# then plays the tester's code search on the model and the test logic
+JOBS ?= 4
 trimtest:
-	@echo "make $@: not built yet, listed in signoff/pending"; exit 1
+	$(PYTHON) benches/trimtest.py --jobs $(JOBS)
+
+# DATASHEET CURVES
+# from the model bench runs of the last whole signoff run, or RUNS=folder
+RUNS ?= build/signoff/kamphase
+curves:
+	$(PYTHON) benches/curves.py --runs $(RUNS)

@@ -4,43 +4,19 @@
 * also when the core itself is simulated as its extraction
 .include spice/core.spice
 
-.param vsup={vdd} icore=37u
+.include benches/core_dut.cir
 
-* SUPPLIES
-Vdd vdd 0 {vsup}
-Vref vref 0 {vsup}
+.param icore=37u
 
 * CONTROL CURRENT
-* a kit mirror sinks the current from each diode, so the source sees a real output impedance
+* the same mirror sinks the current of the plain ring's and the replicas' diodes
 Iset vref nset {icore}
-XMset nset nset 0 0 sg13_lv_nmos w=8u l=2u ng=4
-XMcore ictl nset 0 0 sg13_lv_nmos w=8u l=2u ng=4
 XMplain pbp nset 0 0 sg13_lv_nmos w=8u l=2u ng=4
 XMreplica rbp nset 0 0 sg13_lv_nmos w=8u l=2u ng=4
 
 * ENABLE
 Ven enp 0 pwl(0 {vsup} 1n {vsup} 1.05n 0)
-Xenb en enp vdd 0 sg13g2_inv_1
 Xens enbp en vdd 0 sg13g2_inv_1
-
-* SKEWED RING UNDER TEST
-* ph0 carries the test block's flop, every other phase its dummy
-Xcore ictl en ph0 ph1 ph2 ph3 ph4 vdd 0 core
-Cw0 ph0 0 15f
-Cw1 ph1 0 15f
-Cw2 ph2 0 15f
-Cw3 ph3 0 15f
-Cw4 ph4 0 15f
-Xf0 q0 ph0 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf1 q1 ph1 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf2 q2 ph2 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf3 q3 ph3 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf4 q4 ph4 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xft qt ph0 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xfd1 qd1 ph1 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xfd2 qd2 ph2 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xfd3 qd3 ph3 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xfd4 qd4 ph4 0 vdd vdd 0 sg13g2_dfrbpq_1
 
 * PLAIN REFERENCE RING
 * the core's own stage, buffer and hold cells with both gates of stage j on node j-1,

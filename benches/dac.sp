@@ -103,6 +103,14 @@ if finished = 64
   echo "settle_lsb = $&settle"
   echo "ictl0_v = $&v0"
   echo "ictl63_v = $&v63"
+  * the code table for the model bench, which runs this deck in its own folder
+  let row = 0
+  echo "* code, DAC current (A)" > dac_currents.txt
+  repeat 64
+    let value = currents[row]
+    echo "$&row $&value" >> dac_currents.txt
+    let row = row + 1
+  end
 else
   echo "dac bench: only $&finished of 64 transients finished"
 end

@@ -26,19 +26,8 @@ module kamphase_test_tb;
 
     always #(TCLK_NS / 2) tclk = !tclk;
 
-    // Past 2.5 GHz the model holds gigabytes in Icarus, because each of its edges keeps a few
-    // kilobytes until en falls. The cases near and above saturation clock ph0 from the bench.
-    logic   bench_clock = 1'b0;
-    bit     bench_clock_on = 1'b0;
-    longint bench_clock_half_fs = 1;
-
-    always begin
-        wait (bench_clock_on);
-        #(bench_clock_half_fs * 1.0e-6) bench_clock = !bench_clock;
-    end
-
     kamphase_model model (.trim, .en, .vdd, .temp, .ph);
-    kamphase_test dut (.ph0(bench_clock_on ? bench_clock : ph[0]), .tclk, .test, .sdo);
+    kamphase_test dut (.ph0(ph[0]), .tclk, .test, .sdo);
 
     // RESULTS
     int  cases = 0;
@@ -175,15 +164,6 @@ module kamphase_test_tb;
         measure($sformatf("phase%0.6f", after_fall_ns), 394.0, 1'b1, after_fall_ns, 2521, 2522);
     endtask
 
-    task automatic bench_clock_case(input string name, input real mhz,
-                                    input int typed_low = -1, input int typed_high = -1);
-        start_ring(mhz, 1'b0);
-        bench_clock_half_fs = $rtoi($floor(5.0e8 / mhz + 0.5));
-        bench_clock_on = 1'b1;
-        measure(name, 5.0e8 / bench_clock_half_fs, 1'b1, TESTER_DELAY_NS, typed_low, typed_high);
-        bench_clock_on = 1'b0;
-    endtask
-
     // sdo must clear as soon as test falls, here while it shows a 1
     task automatic drop_during_shift(input string name);
         cases++;
@@ -235,8 +215,8 @@ module kamphase_test_tb;
         frequency_case("f600", 600.0);
         frequency_case("f645", 645.0);
         frequency_case("f987.5", 987.5);
-        bench_clock_case("f2555_bench_clock", 2555.0);
-        bench_clock_case("f2600_bench_clock", 2600.0, COUNT_MAX, COUNT_MAX);
+        frequency_case("f2555", 2555.0);
+        frequency_case("f2600", 2600.0, COUNT_MAX, COUNT_MAX);
 
         foreach (raise_phases_ns[i]) phase_case(raise_phases_ns[i], 0.23 * i);
 

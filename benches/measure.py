@@ -41,6 +41,11 @@ def read_wrdata(path, names):
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
 
+    # At a source's breakpoint ngspice can take steps shorter than the printed digits of time,
+    # so a time can repeat. The last row of each repeat is kept, since it ends the steps there.
+    repeated = data[1:, 0] == data[:-1, 0]
+    data = data[np.concatenate((~repeated, [True]))]
+
     time = data[:, 0]
     for index in range(1, len(names)):
         if not np.array_equal(data[:, 2 * index], time):

@@ -30,7 +30,8 @@ case, and the case stands in signoff/pending until then.
        measured in pin order.
      - trim bench rows phase_spacing_code0, _code63 and _trimmed, read in
        pin order. tests/test_measure.py: mirror-mode edge order must give
-       40%, the right order 0. LVS of the drawn core is still to come.
+       40%, the right order 0. LVS of the drawn core in
+       signoff/core.toml, whose planted gate fault fails it.
    * - R2
      - A stop that holds every node at the same level restarts from an
        exact symmetric solution, and the ring then grows from round-off
@@ -52,14 +53,22 @@ case, and the case stands in signoff/pending until then.
      - test released as a raw asynchronous reset inside the flop recovery
        window gives a window of 255 or 257 periods.
      - medium
-     - test asserted asynchronously and released through two tclk flops.
-     - kamphase_test, its logic bench and the flow (not built yet).
+     - test asserted asynchronously and released through two tclk flops
+       (release_sync in rtl/kamphase_test.sv).
+     - logic bench: test raised at 12 phases of tclk, down to 1 fs either
+       side of a rising edge, every count within the typed 2521 to 2522 at
+       394 MHz. flow bench: recovery and removal on test and on the
+       released reset are in its slack figures at the slow and fast
+       Liberty.
    * - R5
      - Icarus rounds each half period to 1 ps, which moves the count by up
        to 2.
      - medium
-     - The model places edges at absolute times or runs at 1 fs.
-     - model and counter bench (not built yet).
+     - The model places every edge at an absolute time from its anchor,
+       with a 1 fs precision.
+     - tests/test_tester.py: the tester on the model and the logic at
+       394.0, 399.84 and 406.0 MHz against typed counts (2521 or 2522,
+       2558 or 2559, 2598 or 2599). The logic bench repeats them.
    * - R6
      - In a straight row, nets n3 and n4 span four stage pitches and the
        others two, which moves their intervals by about 1.5% of T.
@@ -114,7 +123,9 @@ case, and the case stands in signoff/pending until then.
      - high
      - test changes only on a falling edge of tclk, and the sequence counts
        edges from the next rising edge.
-     - kamphase_test, its logic bench and trimtest (not built yet).
+     - The tester in benches/tester_tb.sv (counter bench, make trimtest)
+       and the logic bench raise test 1 ns after a falling edge and count
+       from the next rising edge. The README gives the sequence.
    * - S3
      - With In at least Ip the skewed ring is no faster than a plain ring,
        and every row still passes.

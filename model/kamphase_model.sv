@@ -170,7 +170,7 @@ module kamphase_model #(
     real high_for[5];
     bit  running;
     bit  inputs_moved;
-    event retime;
+    int  epoch;              // counts starts and retimes, so older edge threads retire
 
     function automatic real period_for(input logic [5:0] code, input real volts, input real celsius);
         real ua;
@@ -195,6 +195,7 @@ module kamphase_model #(
         void'($value$plusargs("kamphase_table=%s", path));
         load(path);
         running = 1'b0;
+        epoch = 0;
         ph = SNAPSHOT;
     end
 
@@ -205,11 +206,12 @@ module kamphase_model #(
         current_now = dac_ua[trim];
         settle_to_inputs($realtime + across_currents(current_now, STARTUP, 0));
         running = 1'b1;
-        ->retime;
+        launch();
     end
 
     always @(negedge en) begin
         running = 1'b0;
+        epoch++;
         ph = SNAPSHOT;
     end
 
@@ -219,47 +221,49 @@ module kamphase_model #(
     // EDGES
     // Edge n of phase k rises at anchor + (n + offset) T and falls duty T later. The times are
     // absolute, so the femtosecond rounding of each wait never adds up over a count.
-    for (genvar k = 0; k < 5; k++) begin : phase
-        always begin : edges
-            longint n;
-            bit     falling;
-            bit     reached;
-            real    at;
+    // Every start or retime launches five fresh edge threads. An older thread finds its epoch
+    // gone when it wakes and ends without writing, because Icarus keeps a killed thread that
+    // waits on an event until the event fires, which grows without bound over a long run.
+    task automatic phase_edges(input int k, input int started);
+        longint n;
+        bit     falling;
+        real    at;
 
-            wait (running);
-            n = $rtoi($floor(($realtime - anchor_ns) / period_ns - rise_at[k])) - 1;
-            falling = 1'b0;
-            at = anchor_ns + (n + rise_at[k]) * period_ns;
-            while (at <= $realtime) begin
-                if (falling) n++;
-                falling = !falling;
-                at = anchor_ns + (n + rise_at[k] + (falling ? high_for[k] : 0.0)) * period_ns;
-            end
-
-            while (running) begin
-                reached = 1'b0;
-                fork
-                    begin
-                        #(at - $realtime);
-                        reached = 1'b1;
-                    end
-                    @(negedge en);
-                    @retime;
-                join_any
-                disable fork;
-                if (!running || !reached) break;
-
-                ph[k] = !falling;
-                if (k == 0 && !falling && inputs_moved) begin
-                    settle_to_inputs(at);
-                    ->retime;
-                    break;
-                end
-                if (falling) n++;
-                falling = !falling;
-                at = anchor_ns + (n + rise_at[k] + (falling ? high_for[k] : 0.0)) * period_ns;
-            end
+        n = $rtoi($floor(($realtime - anchor_ns) / period_ns - rise_at[k])) - 1;
+        falling = 1'b0;
+        at = anchor_ns + (n + rise_at[k]) * period_ns;
+        while (at <= $realtime) begin
+            if (falling) n++;
+            falling = !falling;
+            at = anchor_ns + (n + rise_at[k] + (falling ? high_for[k] : 0.0)) * period_ns;
         end
-    end
+
+        while (1) begin
+            #(at - $realtime);
+            if (epoch != started) return;
+            ph[k] = !falling;
+            if (k == 0 && !falling && inputs_moved) begin
+                settle_to_inputs(at);
+                launch();
+                return;
+            end
+            if (falling) n++;
+            falling = !falling;
+            at = anchor_ns + (n + rise_at[k] + (falling ? high_for[k] : 0.0)) * period_ns;
+        end
+    endtask
+
+    // Icarus shares one copy of an automatic loop variable among forked threads, so the
+    // five threads are written out.
+    task automatic launch();
+        epoch++;
+        fork
+            phase_edges(0, epoch);
+            phase_edges(1, epoch);
+            phase_edges(2, epoch);
+            phase_edges(3, epoch);
+            phase_edges(4, epoch);
+        join_none
+    endtask
 
 endmodule

@@ -54,6 +54,13 @@ def test_reader_returns_each_vector():
     assert np.allclose(vectors["i"], [-1e-4, -2e-4, -3e-4])
 
 
+@pytest.mark.parametrize("case, level", [("repeated", 0.6), ("stalled", 0.7)])
+def test_reader_keeps_the_last_row_of_a_repeated_time(case, level):
+    time, vectors = measure.read_wrdata(CASES / f"wrdata_{case}.dat", ["ph0", "i"])
+    assert np.allclose(time, [0, 1e-10, 2e-10])
+    assert np.allclose(vectors["ph0"], [0, level, 1.2])
+
+
 @pytest.mark.parametrize("case", ["missing", "empty", "ragged", "text", "nan", "backwards", "columns", "skewed"])
 def test_reader_rejects_bad_file(case):
     with pytest.raises(MeasureError):

@@ -188,6 +188,41 @@ only lowers the diodes' share.
   With ictl at 0.43 V at ss, -20 C, 1.08 V, code 63 gives 0.68% less current
   than at 0.6 V, and the series switch drops 13 mV there.
 
+## Model and test logic
+
+- **Core table on the wrong current.** The first core table took the
+  current of the bench source Iset as the current into ictl. The kit
+  mirror's output sits a diode's Vsg under vdd, far above its input, so it
+  sank 4% more (24.13 uA for 23.21 uA at tt), and the core alone at a
+  table point ran faster than the whole circuit at the same DAC code. The
+  mirror now sinks through a zero-volt source (Vsense in
+  benches/core_dut.cir), and the table is indexed by the current read
+  there. The supply and temperature ratios are taken at that same
+  measured current, because the mirror's error moves with both.
+- **Staircase plateaus too short.** A plateau planned for settle plus
+  measured periods held one rise fewer than the measurement needs whenever
+  the edges fell badly against the step. Each plateau is now planned for
+  one more period, with 15% margin on the period that the whole circuit
+  gives at that current.
+- **Repeated time points.** At the restart breakpoint of the core table
+  ngspice took steps below the printed digits of time, and the reader
+  refused the file because time did not increase. The bench prints ten
+  digits, and the reader keeps the last row of a repeated time. A time that
+  goes backwards still fails.
+- **Model threads held in Icarus.** The first model waited for each edge in
+  a fork with the enable and retime events and killed the rest. Icarus 13
+  keeps a killed thread that waits on an event until the event fires, so a
+  400 MHz ring held high for 40 us took 0.87 GB and a 2.6 GHz case 4.1 GB.
+  Each start or retime now launches five fresh edge threads, and an older
+  thread finds its epoch gone when it wakes and ends. A 100 us run at
+  400 MHz takes 8 MB. Icarus also shares one automatic loop variable among
+  the threads forked in a loop, so the five forks are written out.
+- **Arrays of queues.** Icarus 13 has no unpacked array of queues, so the
+  model sweep keeps its edges in fixed arrays.
+- **Code search by count.** A search that stepped one code at a time from
+  the straight-line guess ran out of reads on a bent curve. It now guesses
+  again inside the bracket after every read.
+
 ## Run cost
 
 Times on this machine, schematic, one ngspice a run. The first table holds
