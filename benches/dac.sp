@@ -1,5 +1,8 @@
 * kamphase DAC bench: bias and dac sinking from the core's diode, codes 0 to 63
 
+* the core's bias cell, from the schematic also when the core itself is simulated as its extraction
+.include spice/core.spice
+
 * SUPPLIES
 * the reference is fed from the bench's own 3.3 V
 Vdd vdd 0 {vdd}
@@ -12,7 +15,7 @@ Rref irefs 0 5meg
 Cref irefs 0 2p
 Rpin irefs iref 50
 
-* TRIM AND ENABLE
+* TRIM
 Vt0 tp0 0 {vdd}
 Vt1 tp1 0 {vdd}
 Vt2 tp2 0 {vdd}
@@ -25,18 +28,18 @@ Xtb2 trim2 tp2 vdd 0 sg13g2_inv_1
 Xtb3 trim3 tp3 vdd 0 sg13g2_inv_1
 Xtb4 trim4 tp4 vdd 0 sg13g2_inv_1
 Xtb5 trim5 tp5 vdd 0 sg13g2_inv_1
-Xenb en vdd vdd 0 sg13g2_inv_1    $ en low, so only the core's diodes run
 
 * BLOCKS
 Xbias iref vrefn vdd 0 bias
 Xdac vrefn ictl_dac trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 dac
 Vsense ictl ictl_dac 0
-Xcore ictl en ph0 ph1 ph2 ph3 ph4 vdd 0 core
+* The core's bias cell carries every DC path of ictl, since the stages only hang their
+* starving gates on it, and its operating point solves in two thirds of the whole core's time.
+Xdiodes ictl vbn vdd 0 core_bias
 
 * WIRES BETWEEN BLOCKS
 Cvrefn vrefn 0 8f
 Cictl ictl 0 6f
-Cen en 0 3f
 
 * Direct Newton never converges on this netlist from a cold start, and its failed iterations
 * cost as much as the gmin stepping that follows, so the operating point starts with gmin stepping.

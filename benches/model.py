@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
 import subprocess
 import sys
@@ -13,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 import ring  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from ring import BenchError, environment, figure, report  # noqa: E402
+from ring import BenchError, environment, figure, report, run_ngspice  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model/kamphase_model.sv"
@@ -38,9 +37,10 @@ STEP_RISE = 0.1e-9
 EN_LOW = 5e-9                   # the shortest stop that the pins allow
 STARTUP_ALLOWANCE = 2.5         # periods from enable to the first ph0 rise, with margin
 SETTLE_PERIODS = 2              # after a current step
+RATIO_SETTLE_PERIODS = 1        # the second period after a step was within 0.05% of the third
 MEASURE_PERIODS = 2
 PLAN_MARGIN = 1.15              # on the period that the whole circuit gives at the same current
-RATIO_MARGIN = 1.15             # more again for the other supplies and temperatures
+RATIO_MARGIN = 1.1              # more again for the other supplies and temperatures
 PHASES = [f"ph{k}" for k in range(5)]
 
 
@@ -50,6 +50,9 @@ def dac_table(folder, libraries):
     """I(code) from the DAC bench's own deck, run in this bench's folder."""
     text = DAC_DECK.read_text()
     title, body = text.split("\n", 1)
+    # the deck's own includes name files from the project's root, and this run is elsewhere
+    body = re.sub(r"^\.include (?!/)(\S+)", lambda match: f".include {ROOT / match.group(1)}", body,
+                  flags=re.MULTILINE)
     deck = "\n".join([title] + libraries + [body])
     path = folder / "model_dac.sp"
     path.write_text(deck)
@@ -80,18 +83,6 @@ def read_dac_currents(path):
     return np.array([currents[code] for code in range(CODES)])
 
 
-def run_ngspice(folder, path, name):
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder,
-                            stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
-                            text=True)
-    errors = [line for line in log.read_text(errors="replace").splitlines()
-              if line.lower().startswith("error")] if log.is_file() else []
-    if result.returncode != 0 or errors:
-        reason = errors[0] if errors else result.stderr.strip() or f"exit status {result.returncode}"
-        raise BenchError(f"{name}: ngspice failed ({reason}), see {log}")
-
-
 # CORE TABLE
 
 def current_points(dac):
@@ -102,14 +93,15 @@ def current_points(dac):
 class Staircase:
     """A current staircase into the core, with the plateau times planned from expected periods."""
 
-    def __init__(self, currents, periods, startups):
+    def __init__(self, currents, periods, startups, settle=SETTLE_PERIODS):
         self.currents = list(currents)
+        self.settle = settle
         self.plateaus = []
         self.enables = []               # (en falls, en rises), the first fall at time 0
         moment = ENABLE_AT
         self.enables.append((0.0, ENABLE_AT))
         for index, period in enumerate(periods):
-            length = (SETTLE_PERIODS + MEASURE_PERIODS + 1) * period
+            length = (settle + MEASURE_PERIODS + 1) * period
             if index == 0:
                 length += STARTUP_ALLOWANCE * period
             self.plateaus.append((moment, moment + length))
@@ -164,7 +156,7 @@ def plateau_figures(times, vectors, vsup, staircase, startups):
     rows = []
     for index, (begin, end) in enumerate(staircase.plateaus):
         ph0 = edges["ph0"][(edges["ph0"] > begin) & (edges["ph0"] <= end)]
-        if len(ph0) < SETTLE_PERIODS + MEASURE_PERIODS + 1:
+        if len(ph0) < staircase.settle + MEASURE_PERIODS + 1:
             raise MeasureError(f"plateau {index}: {len(ph0)} ph0 rises, the plan was short")
         start, stop = measure.measured_periods(ph0, MEASURE_PERIODS)
         period = (stop - start) / MEASURE_PERIODS
@@ -278,14 +270,15 @@ def parse_model_sweep(text):
 # COMPARISON
 
 def comparison(model, circuit):
-    """Model against transistors: worst frequency error, in magnitude, and smallest model step."""
+    """Model against transistors: the worst frequency error, in magnitude, and each code's error."""
     errors = {code: (model[code]["freq_mhz"] / (run.frequency / 1e6) - 1) * 100 for code, run in circuit.items()}
-    steps = [(model[code + 1]["freq_mhz"] / model[code]["freq_mhz"] - 1) * 100 for code in range(CODES - 1)]
-    return {
-        "freq_error_pct": measure.largest_magnitude(list(errors.values())),
-        "min_step_pct": measure.smallest(steps),
-        "max_step_pct": measure.largest(steps),
-    }, errors
+    return measure.largest_magnitude(list(errors.values())), errors
+
+
+def steps(model):
+    """Smallest and largest frequency step of the model over the 63 code steps."""
+    changes = [(model[code + 1]["freq_mhz"] / model[code]["freq_mhz"] - 1) * 100 for code in range(CODES - 1)]
+    return measure.smallest(changes), measure.largest(changes)
 
 
 # BENCH
@@ -305,14 +298,33 @@ def core_run(folder, name, staircase, supplies, temp, startups):
     return found
 
 
-def main():
-    began = time.monotonic()
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner = environment("SIGNOFF_CORNER")
-    vsup = float(environment("SIGNOFF_VDD"))
-    temp = float(environment("SIGNOFF_TEMP"))
-    simulator = ring.Simulator("model")
+def corner_table(folder, dac, periods, vsup):
+    """Frequency, offsets and duty at five currents, and the start-up delays, at the corner."""
+    staircase = Staircase(current_points(dac), periods, startups=True)
+    return core_run(folder, "core", staircase, [vsup], None, startups=True)[vsup]
 
+
+def bench_steps(folder, corner, vsup, temp):
+    """The model's code steps from the DAC and corner tables alone, with no whole-circuit run."""
+    dac = dac_table(folder, ring.library_lines(benches=()))
+    currents = current_points(dac)
+    # planned a third under tt at code 0 and as the square root of the current above it
+    periods = PLAN_MARGIN / (ring.PLANNING_HZ_CODE0 * np.sqrt(currents / dac[0]))
+    rows, delays = corner_table(folder, dac, periods, vsup)
+    table = folder / TABLE
+    write_table(table, dac, rows, delays, {vsup: [1.0] * len(rows)}, {temp: [1.0] * len(rows)})
+    report(f"model table for {corner}, corner point alone: {table}")
+
+    model = run_model(folder, table, vsup, temp)
+    smallest, largest = steps(model)
+    figure("min_step_pct", smallest)
+    figure("max_step_pct", largest)
+    figure("f_model_code0_mhz", model[0]["freq_mhz"])
+    figure("f_model_code63_mhz", model[CODES - 1]["freq_mhz"])
+
+
+def bench_model(folder, corner, vsup, temp):
+    simulator = ring.Simulator("model")
     dac = dac_table(folder, ring.library_lines(benches=()))
     report(f"DAC table: {dac[0] * 1e6:.3f} uA at code 0, {dac[-1] * 1e6:.3f} uA at code 63")
 
@@ -328,12 +340,11 @@ def main():
     planned = np.exp(np.interp(np.log(currents), np.log([dac[0], dac[-1]]),
                                np.log([low.frequency, high.frequency])))
     periods = PLAN_MARGIN / planned
-    rows, delays = core_run(folder, "core", Staircase(currents, periods, startups=True),
-                            [vsup], None, startups=True)[vsup]
+    rows, delays = corner_table(folder, dac, periods, vsup)
 
     ratio_currents = [currents[index] for index in RATIO_POINTS]
     ratio_periods = [periods[index] * RATIO_MARGIN for index in RATIO_POINTS]
-    stairs = Staircase(ratio_currents, ratio_periods, startups=False)
+    stairs = Staircase(ratio_currents, ratio_periods, startups=False, settle=RATIO_SETTLE_PERIODS)
     supply_ratios = {vsup: [1.0] * len(rows)}
     others = [value for value in SUPPLIES if abs(value - vsup) > 1e-6]
     for value, (moved, _) in core_run(folder, "supplies", stairs, others, None, startups=False).items():
@@ -350,24 +361,39 @@ def main():
 
     # MODEL AGAINST TRANSISTORS
     model = run_model(folder, table, vsup, temp)
-    figures, errors = comparison(model, circuit)
+    worst, errors = comparison(model, circuit)
     for code, run in circuit.items():
         report(f"code {code}: model {model[code]['freq_mhz']:.2f} MHz, transistors {run.frequency / 1e6:.2f} MHz "
                f"({errors[code]:+.3f}%), phase error model {model[code]['phase_error_pct']:.3f}%, "
                f"transistors {run.phase_error:.3f}%")
-    for name, value in figures.items():
-        figure(name, value)
+    figure("freq_error_pct", worst)
+    smallest, largest = steps(model)
+    figure("min_step_pct", smallest)
+    figure("max_step_pct", largest)
     for code, run in circuit.items():
         figure(f"f_model_code{code}_mhz", model[code]["freq_mhz"])
         figure(f"f_circuit_code{code}_mhz", run.frequency / 1e6)
     figure("phase_error_model_pct", measure.largest([model[code]["phase_error_pct"] for code in circuit]))
     figure("phase_error_circuit_pct", measure.largest([run.phase_error for run in circuit.values()]))
-    report(f"model bench: {time.monotonic() - began:.0f} s")
+
+
+MODES = {"model": bench_model, "steps": bench_steps}
+
+
+def main(arguments):
+    if len(arguments) != 1 or arguments[0] not in MODES:
+        print(f"usage: model.py {'|'.join(MODES)}", file=sys.stderr)
+        return 2
+    began = time.monotonic()
+    try:
+        MODES[arguments[0]](Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_CORNER"),
+                            float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP")))
+    except (BenchError, MeasureError, OSError, subprocess.SubprocessError) as error:
+        print(f"model.py {arguments[0]}: {error}", file=sys.stderr)
+        return 1
+    report(f"model.py {arguments[0]}: {time.monotonic() - began:.0f} s")
+    return 0
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (BenchError, MeasureError, OSError, subprocess.SubprocessError) as error:
-        print(f"model.py: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main(sys.argv[1:]))

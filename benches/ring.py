@@ -19,6 +19,7 @@ LOWEST, HIGHEST = 0, 63
 SEARCH_RUNS = 6                 # transients per trim search, retries included
 START_CODE = 24                 # first code of a search without the range ends
 NOMINAL_STEP = 0.009            # frequency step a code near 400 MHz, share of the frequency
+BASE_UNITS = 48                 # DAC units under every code
 NOMINAL_VSUP = 1.2
 NOMINAL_TEMP = 27
 SUPPLY_LIMITS = (1.08, 1.32)
@@ -157,11 +158,20 @@ class Simulator:
 def simulate(folder, name, deck, names, stop):
     """Run one ngspice deck that writes name.dat, and read back the vectors in names."""
     path = folder / f"{name}.sp"
-    log = folder / f"{name}.log"
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     path.write_text(deck)
+    run_ngspice(folder, path, name)
 
+    times, vectors = measure.read_wrdata(data, names)
+    if times[-1] < stop * (1 - 1e-9):
+        raise BenchError(f"{name}: transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
+    return times, vectors
+
+
+def run_ngspice(folder, path, name):
+    """Run one deck in batch mode; a non-zero exit or an error line in its log fails."""
+    log = folder / f"{name}.log"
     result = subprocess.run(["ngspice", "-b", "-o", log.name, path.name], cwd=folder,
                             stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, stderr=subprocess.PIPE,
                             text=True)
@@ -170,11 +180,6 @@ def simulate(folder, name, deck, names, stop):
     if result.returncode != 0 or errors:
         reason = errors[0] if errors else result.stderr.strip() or f"exit status {result.returncode}"
         raise BenchError(f"{name}: ngspice failed ({reason}), see {log}")
-
-    times, vectors = measure.read_wrdata(data, names)
-    if times[-1] < stop * (1 - 1e-9):
-        raise BenchError(f"{name}: transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
-    return times, vectors
 
 
 def report(message):
@@ -247,13 +252,21 @@ def search(simulate, runs):
             else:
                 first, second = nearest[:2]
             span = (LOWEST, HIGHEST)
+        # f follows the DAC current (BASE_UNITS + code) to a power, which a straight line in
+        # log f against log current tracks more closely than one in code.
+        units = BASE_UNITS + first.code
         if first.code == second.code:
-            slope = first.frequency * NOMINAL_STEP
+            exponent = NOMINAL_STEP * units
         else:
-            slope = (second.frequency - first.frequency) / (second.code - first.code)
-        if slope <= 0:
+            exponent = (np.log(second.frequency / first.frequency)
+                        / np.log((BASE_UNITS + second.code) / units))
+        if not exponent > 0:
             raise BenchError(f"frequency falls with code between codes {first.code} and {second.code}")
-        guess = first.code + (TARGET_HZ - first.frequency) / slope
+
+        def expected(code):
+            return first.frequency * ((BASE_UNITS + code) / units) ** exponent
+
+        guess = units * (TARGET_HZ / first.frequency) ** (1 / exponent) - BASE_UNITS
         code = int(np.clip(round(guess), *span))
         if code in runs:
             # a guess within half a code of a run already made: take its neighbour toward 400 MHz
@@ -261,7 +274,7 @@ def search(simulate, runs):
             code += step
             if code in runs or not LOWEST <= code <= HIGHEST:
                 return
-        if simulate(code, expected=first.frequency + slope * (code - first.code)) is None:
+        if simulate(code, expected=expected(code)) is None:
             return
 
 

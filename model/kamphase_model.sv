@@ -95,29 +95,26 @@ module kamphase_model #(
         return x1 == x0 ? y0 : y0 + (y1 - y0) * (x - x0) / (x1 - x0);
     endfunction
 
-    // lower point of the segment that holds x, the end segments reaching beyond the table
-    function automatic int current_segment(input real ua);
-        int i;
-        i = 0;
-        while (i < currents - 2 && ua > current_ua[i+1]) i++;
-        return i;
-    endfunction
-
-    function automatic int supply_segment(input real volts);
-        int i;
-        i = 0;
-        while (i < supplies - 2 && volts > supply_v[i+1]) i++;
-        return i;
-    endfunction
-
-    function automatic int temperature_segment(input real celsius);
-        int i;
-        i = 0;
-        while (i < temperatures - 2 && celsius > temperature_c[i+1]) i++;
-        return i;
-    endfunction
-
     typedef enum int {STARTUP, OFFSET, DUTY, SUPPLY, TEMPERATURE} quantity_t;
+    typedef enum int {BY_CURRENT, BY_SUPPLY, BY_TEMPERATURE} axis_t;
+
+    function automatic real axis_point(input axis_t axis, input int i);
+        case (axis)
+            BY_CURRENT: return current_ua[i];
+            BY_SUPPLY:  return supply_v[i];
+            default:    return temperature_c[i];
+        endcase
+    endfunction
+
+    // lower point of the segment that holds x, the end segments reaching beyond the table
+    function automatic int segment(input axis_t axis, input real x);
+        int count;
+        int i;
+        count = axis == BY_CURRENT ? currents : axis == BY_SUPPLY ? supplies : temperatures;
+        i = 0;
+        while (i < count - 2 && x > axis_point(axis, i + 1)) i++;
+        return i;
+    endfunction
 
     function automatic real point(input quantity_t quantity, input int row, input int i);
         case (quantity)
@@ -132,33 +129,30 @@ module kamphase_model #(
     function automatic real across_currents(input real ua, input quantity_t quantity, input int row);
         int i;
         if (currents == 1) return point(quantity, row, 0);
-        i = current_segment(ua);
+        i = segment(BY_CURRENT, ua);
         return interpolate(ua, current_ua[i], current_ua[i+1], point(quantity, row, i), point(quantity, row, i+1));
+    endfunction
+
+    // k_vdd or k_temp: the ratios of the two points around x, each taken at the current
+    function automatic real factor(input axis_t axis, input real ua, input real x);
+        int        count;
+        int        i;
+        quantity_t ratio;
+        count = axis == BY_SUPPLY ? supplies : temperatures;
+        ratio = axis == BY_SUPPLY ? SUPPLY : TEMPERATURE;
+        if (count == 1) return across_currents(ua, ratio, 0);
+        i = segment(axis, x);
+        return interpolate(x, axis_point(axis, i), axis_point(axis, i + 1),
+                           across_currents(ua, ratio, i), across_currents(ua, ratio, i + 1));
     endfunction
 
     // f0(I) runs straight in log f against log I, as a power law does
     function automatic real base_mhz(input real ua);
         int i;
         if (currents == 1) return freq_mhz[0];
-        i = current_segment(ua);
+        i = segment(BY_CURRENT, ua);
         return $exp(interpolate($ln(ua), $ln(current_ua[i]), $ln(current_ua[i+1]),
                                 $ln(freq_mhz[i]), $ln(freq_mhz[i+1])));
-    endfunction
-
-    function automatic real supply_factor(input real ua, input real volts);
-        int i;
-        if (supplies == 1) return across_currents(ua, SUPPLY, 0);
-        i = supply_segment(volts);
-        return interpolate(volts, supply_v[i], supply_v[i+1],
-                           across_currents(ua, SUPPLY, i), across_currents(ua, SUPPLY, i+1));
-    endfunction
-
-    function automatic real temperature_factor(input real ua, input real celsius);
-        int i;
-        if (temperatures == 1) return across_currents(ua, TEMPERATURE, 0);
-        i = temperature_segment(celsius);
-        return interpolate(celsius, temperature_c[i], temperature_c[i+1],
-                           across_currents(ua, TEMPERATURE, i), across_currents(ua, TEMPERATURE, i+1));
     endfunction
 
     // OSCILLATOR EQUATIONS
@@ -175,7 +169,7 @@ module kamphase_model #(
     function automatic real period_for(input logic [5:0] code, input real volts, input real celsius);
         real ua;
         ua = dac_ua[code];
-        return 1.0e3 / (base_mhz(ua) * supply_factor(ua, volts) * temperature_factor(ua, celsius));
+        return 1.0e3 / (base_mhz(ua) * factor(BY_SUPPLY, ua, volts) * factor(BY_TEMPERATURE, ua, celsius));
     endfunction
 
     task automatic settle_to_inputs(input real anchor);

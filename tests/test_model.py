@@ -124,18 +124,22 @@ def model_sweep(frequency):
 def test_comparison_takes_the_largest_magnitude(low, high):
     sweep = model_sweep(lambda code: 300 + 5 * code)
     circuit = {0: Run(300e6 / low), 63: Run(615e6 / high)}
-    figures, errors = model.comparison(sweep, circuit)
-    assert figures["freq_error_pct"] == pytest.approx(3.0, rel=1e-6)
+    worst, errors = model.comparison(sweep, circuit)
+    assert worst == pytest.approx(3.0, rel=1e-6)
     assert errors[0] == pytest.approx((low - 1) * 100)
     assert errors[63] == pytest.approx((high - 1) * 100)
 
 
-def test_comparison_finds_a_falling_step():
+def test_steps_find_a_falling_step():
     sweep = model_sweep(lambda code: 300 + 5 * code - (40 if code >= 32 else 0))
-    figures, _ = model.comparison(sweep, {0: Run(300e6)})
-    assert figures["min_step_pct"] == pytest.approx((455 / 455 - 1) * 100 - 35 / 455 * 100, rel=1e-6)
-    assert figures["min_step_pct"] < 0
-    assert figures["max_step_pct"] == pytest.approx(5 / 300 * 100)
+    smallest, largest = model.steps(sweep)
+    assert smallest == pytest.approx(-35 / 455 * 100, rel=1e-6)
+    assert largest == pytest.approx(5 / 300 * 100)
+
+
+@pytest.mark.parametrize("mode", [[], ["trim"], ["model", "steps"]])
+def test_bench_needs_one_mode(mode):
+    assert model.main(mode) == 2
 
 
 # RATIOS AT FIXED CURRENT
