@@ -259,3 +259,32 @@ CI. By bench: trim 92, modes 29, pushing 22, drift 18, dac 16, the DAC fault
 The next whole run took 28.3 minutes and 151 CPU minutes, and the DAC fault
 31 s. signoff/core.toml adds about 4 minutes on 8 cores (spec 114 s, faults
 104 s, DRC, LVS and extraction 16 s).
+
+With the model, counter, logic and flow benches the first whole run of
+signoff/kamphase.toml took 28.9 minutes and 171 CPU minutes, which with
+signoff/core.toml would have passed the 180 CPU minutes of a two-core
+machine. By bench, in minutes of run time: trim 51, modes 29, model 24,
+dac 18, pushing 12, drift 11, startup 7.5, core 7.4, the DAC fault on the
+model 5.6, flow 2.7, counter 2.3 and the DAC fault on the DAC 2.1. We then
+
+- let the trim search guess in log f against log (48 + code), which the
+  curves follow closely, so that it takes four or five transients a run
+  instead of four to six,
+- ran the DAC bench on the core's bias cell, which carries every DC path of
+  ictl, instead of the whole core (18 s a run at ss_cold instead of 27 s,
+  with the same nominal currents),
+- aimed the DAC fault on the model at a model_steps bench at typical, which
+  makes the DAC and corner tables alone (about 2 minutes), instead of the
+  whole model bench,
+- settled the model bench's supply and temperature plateaus for one period
+  instead of two.
+
+`.ci/run` on a clean clone then took 28.6 minutes and 172 CPU minutes in
+all, with the kamphase run at 24 minutes of spec and 2 minutes of faults.
+Its modes runs, the longest at 8 minutes each, started last, so the modes
+row now comes first among the project's rows.
+
+The DAC bench's mismatch draws changed with its netlist, which no longer
+holds the ring's devices, while its nominal currents stayed the same. The
+smallest step under mismatch moved from 0.84 to 0.81 LSB.
+
