@@ -331,7 +331,7 @@ def bench_model(folder, corner, vsup, temp):
     # WHOLE CIRCUIT
     # It comes first, because its frequencies plan the core runs.
     high = simulator.run(63, vsup)
-    low = simulator.run(0, vsup, expected=high.frequency * dac[0] / dac[-1])
+    low = simulator.run(0, vsup, expected=high.frequency * ring.CODE0_SHARE)
     middle = simulator.run(32, vsup, expected=np.sqrt(low.frequency * high.frequency))
     circuit = {0: low, 32: middle, 63: high}
 

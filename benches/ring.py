@@ -31,15 +31,21 @@ STEP = "10p"
 OUTPUT_FROM = 0.4e-9
 ENABLE_AT = 2e-9                # default ten of the bench netlist
 BIAS_WINDOW = (0.5e-9, 1.8e-9)
-SETTLE_PERIODS = 3
+# Over the 152 whole-circuit transients of one whole signoff run, two settling periods
+# against three moved the frequency by at most 0.11% (code 63, ff_cold) and the phase error
+# by 0.024% of T.
+SETTLE_PERIODS = 2
 MEASURE_PERIODS = 2
 SPARE_PERIODS = 1.75            # first edge comes 1.25 periods after enable, plus margin
 
 # The first run of a search has no frequency to go by, so its length is planned from this
 # code 0 frequency scaled by (48 + code). It lies a third below tt, the slowest corner that
 # the trim range covers. A run that still comes out short is repeated once at its own period.
+# Code 0 is then planned at half the frequency of code 63, which the whole circuit exceeds
+# at every corner (0.53 to 0.65).
 PLANNING_HZ_CODE0 = 190e6
 PLANNING_MARGIN = 1.1
+CODE0_SHARE = 0.5
 
 PHASES = [f"ph{k}" for k in range(5)]
 RING_NODES = [f"n{k}" for k in range(5)]
@@ -295,7 +301,7 @@ def trim(simulator, vsup, temp=None, ends=True):
 
     if ends:
         high = simulate(HIGHEST)
-        low = simulate(LOWEST, expected=high.frequency * 48 / (48 + HIGHEST))
+        low = simulate(LOWEST, expected=high.frequency * CODE0_SHARE)
         if high.frequency <= low.frequency:
             raise BenchError(f"frequency falls with code: {low.frequency / 1e6:.1f} MHz at code 0, "
                              f"{high.frequency / 1e6:.1f} MHz at code 63")

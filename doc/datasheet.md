@@ -38,8 +38,8 @@ Operating range: 1.08 to 1.32 V, -20 to 85 C. The corners are tt (1.2 V,
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/kamphase.toml`
-of 2026-12-25 that `.ci/run` made on a clean clone, unless the run column
-names another. It ended SIGNOFF PASS. Mismatch rows use four fixed seeds a
+that `.ci/run` made on a clean clone of commit d8169fa on 2026-12-25,
+unless the run column names another. It ended SIGNOFF PASS. Mismatch rows use four fixed seeds a
 corner (eight for the DAC). The whole circuit is simulated on the schematic
 with estimated wire loads, 2 fF on each ring node. The drawn core's own
 rows come from `signoff run signoff/core.toml` on its extraction.

@@ -282,7 +282,15 @@ model 5.6, flow 2.7, counter 2.3 and the DAC fault on the DAC 2.1. We then
 `.ci/run` on a clean clone then took 28.6 minutes and 172 CPU minutes in
 all, with the kamphase run at 24 minutes of spec and 2 minutes of faults.
 Its modes runs, the longest at 8 minutes each, started last, so the modes
-row now comes first among the project's rows.
+row now comes first among the project's rows. The next `.ci/run` took 28.0
+minutes but 182 CPU minutes for the same work, so the CPU time of a run
+varies by about 6% on this machine. We then
+
+- let the whole-circuit runs settle for two periods instead of three. Over
+  the 152 whole-circuit transients of that run, this moved a frequency by
+  at most 0.11% (code 63, ff_cold) and a phase error by 0.024% of T,
+- planned code 0 at half the frequency of code 63 instead of 48/111 of it,
+  since the whole circuit runs code 0 at 0.53 to 0.65 of code 63.
 
 The DAC bench's mismatch draws changed with its netlist, which no longer
 holds the ring's devices, while its nominal currents stayed the same. The
