@@ -38,7 +38,7 @@ Operating range: 1.08 to 1.32 V, -20 to 85 C. The corners are tt (1.2 V,
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/kamphase.toml`
-that `.ci/run` made on a clean clone of commit d8169fa on 2026-12-25,
+that `.ci/run` made on a clean clone of commit f385458 on 2026-12-26,
 unless the run column names another. It ended SIGNOFF PASS. Mismatch rows use four fixed seeds a
 corner (eight for the DAC). The whole circuit is simulated on the schematic
 with estimated wire loads, 2 fF on each ring node. The drawn core's own
@@ -46,24 +46,24 @@ rows come from `signoff run signoff/core.toml` on its extraction.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Trimmed frequency error, tt | +0.21% at code 11 (400.8 MHz) | within 1.5% | trim bench, schematic |
-| Trimmed frequency error, 4 corners x 4 seeds | -0.42 to +0.57% | within 1.5% | trim bench, schematic |
+| Trimmed frequency error, tt | +0.22% at code 11 (400.9 MHz) | within 1.5% | trim bench, schematic |
+| Trimmed frequency error, 4 corners x 4 seeds | -0.41 to +0.57% | within 1.5% | trim bench, schematic |
 | Trimmed code, no mismatch | 11 tt, 18 ss_hot, 22 ss_cold, 12 ff_cold | | trim bench, schematic |
 | Phase spacing error, worst of 4 corners x 4 seeds | 1.12% (code 0), 0.64% (code 63), 0.99% (trimmed) | 3% | trim bench, schematic |
 | Ring node levels, codes 0, 63 and trimmed | low at most 5.4%, high at least 99.6% of vdd | 10% and 90% | trim bench, schematic |
 | Smallest swing of the five phases | 101.7% of vdd | at least 90% | trim bench, schematic |
 | Power at the trimmed code, tt | 391 uW | 500 uW | trim bench, schematic |
-| Supply pushing, 1.08 V from 1.2 V | -4.84 to +3.01% | within 8% (stretch 3%, missed) | pushing bench, schematic |
-| Supply pushing, 1.32 V from 1.2 V | -5.09 to +0.57% | within 8% (stretch 3%, missed) | pushing bench, schematic |
-| Temperature drift, -20 C from 27 C | -1.11 to +4.22% | within 10% (stretch 4%, missed) | drift bench, schematic |
-| Temperature drift, 85 C from 27 C | -5.42 to +2.14% | within 10% (stretch 4%, missed) | drift bench, schematic |
+| Supply pushing, 1.08 V from 1.2 V | -4.83 to +3.01% | within 8% (stretch 3%, missed) | pushing bench, schematic |
+| Supply pushing, 1.32 V from 1.2 V | -5.08 to +0.57% | within 8% (stretch 3%, missed) | pushing bench, schematic |
+| Temperature drift, -20 C from 27 C | -1.12 to +4.22% | within 10% (stretch 4%, missed) | drift bench, schematic |
+| Temperature drift, 85 C from 27 C | -5.37 to +2.15% | within 10% (stretch 4%, missed) | drift bench, schematic |
 | Start-up, enable to full swing | 6.01 ns tt, 6.74 ns worst (ss_cold) | 20 ns | startup bench, schematic |
 | DAC smallest step, 8 seeds a corner | 0.81 LSB | above 0 | dac bench, schematic |
 | Skewed ring over a plain ring of the same cells, 37 uA | +20.8% tt, +14.8% to +26.8% over the corners | at least 0 | core bench, schematic |
 | Starts from the 32 logic states not in the intended order | 0 of 64 at every corner | 0 | modes bench, schematic |
 | Model frequency against the whole circuit, codes 0, 32, 63 | 0.29% worst (tt), 0.17% ff_cold | 2% | model bench, model and schematic |
 | Model code steps, tt | +0.57% smallest, +1.54% largest | above 0 | model_steps bench, model |
-| Serial count against the transistor frequency, tt | 0.40 counts (2565 at 400.84 MHz) | 1 count | counter bench, schematic and model with logic |
+| Serial count against the transistor frequency, tt | 0.44 counts (2566 at 400.87 MHz) | 1 count | counter bench, schematic and model with logic |
 | Logic bench failures, unknown outputs after reset | 0 of 29 cases, 0 | 0 | logic bench, RTL and model |
 | Test block setup and hold slack, slow and fast Liberty, 5% derate | +0.297 ns, +0.124 ns | at least 0 | flow bench, routed netlist |
 | Test block router violations | 0 | 0 | flow bench, routed layout |
@@ -81,8 +81,8 @@ from a run's folder with benches/curves.py.
 
 | Corner | Code 0 | Code 32 | Code 63 | Model error, worst of the three |
 |---|---|---|---|---|
-| tt | 344.2 MHz | 502.4 MHz | 626.1 MHz | 0.29% |
-| ss_hot | 329.7 MHz | 443.2 MHz | 508.9 MHz | 0.28% |
+| tt | 344.2 MHz | 502.4 MHz | 626.2 MHz | 0.29% |
+| ss_hot | 329.7 MHz | 443.2 MHz | 508.9 MHz | 0.29% |
 | ss_cold | 318.5 MHz | 430.3 MHz | 497.2 MHz | 0.24% |
 | ff_cold | 340.6 MHz | 498.1 MHz | 644.9 MHz | 0.17% |
 
@@ -94,7 +94,7 @@ within 0.8% of 400 MHz.
 
 Phase spacing is taken in pin order, ph[k] after ph[k-1] and ph0 after ph4,
 so a wrong pin map fails rather than being sorted away. Without mismatch
-the whole circuit spaces its phases within 0.011% of T/5 at every corner
+the whole circuit spaces its phases within 0.012% of T/5 at every corner
 (trim bench, schematic). With four mismatch seeds a corner the worst error
 is 1.12% of T at code 0 (ff_cold), 0.64% at code 63 and 0.99% at the trimmed
 code, against 3%. The drawn core alone at 37 uA gives 0.60 to 0.63% on its
@@ -102,7 +102,7 @@ extraction (signoff/core.toml).
 
 ## Power
 
-At the trimmed code at tt (code 11, 400.8 MHz) the IP draws 391 uW from vdd:
+At the trimmed code at tt (code 11, 400.9 MHz) the IP draws 391 uW from vdd:
 76 uW in the bias, DAC and diodes and 315 uW in the ring and buffers with
 their flop loads (trim bench, schematic). The 20 uA reference comes from
 the bench's own supply and is not counted.
@@ -118,10 +118,10 @@ shows at that current.
 
 ## Supply pushing and temperature drift
 
-At the code trimmed at 1.2 V the frequency moves by -4.84 to +3.01% at
-1.08 V and by -5.09 to +0.57% at 1.32 V over the corners (pushing bench,
-schematic). At the code trimmed at 27 C it moves by -1.11 to +4.22% at
--20 C and by -5.42 to +2.14% at 85 C (drift bench, schematic). The rows of
+At the code trimmed at 1.2 V the frequency moves by -4.83 to +3.01% at
+1.08 V and by -5.08 to +0.57% at 1.32 V over the corners (pushing bench,
+schematic). At the code trimmed at 27 C it moves by -1.12 to +4.22% at
+-20 C and by -5.37 to +2.15% at 85 C (drift bench, schematic). The rows of
 8% and 10% are met. The stretch rows of 3% and 4% are missed at ss_cold
 and ff_cold, and signoff prints them as notes.
 
@@ -147,12 +147,12 @@ count is f x 25.6 us / 4 within one count, 2560 at 400 MHz, so one count is
 clears the block at once. The logic bench drops it 1 ns after the last
 sample and raises it again one tclk period later for the next measurement.
 
-The tester's trim (`make trimtest`) reads the count at codes 0 and 63 on the
-model and the test logic, then guesses on a straight line between the two
-codes that bracket 2560 until neighbouring codes do. It took four to six
-reads a corner (make trimtest of 2026-12-25, model tables from the model
-bench and the transistor code from the trim bench, both through
-`signoff sim` at each corner):
+The tester's trim (`make trimtest`) reads the count at codes 0 and 63 on
+the model and the test logic, then guesses on a straight line between the
+two codes that bracket 2560 until neighbouring codes do. It took four to
+six reads a corner (make trimtest of 2026-12-26 on commit f385458, model
+tables from the model bench and the transistor code from the trim bench,
+both through `signoff sim` at each corner):
 
 | Corner | Count at 0 | Count at 63 | Chosen code | Count | Residual error | Transistor trim code |
 |---|---|---|---|---|---|---|

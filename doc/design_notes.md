@@ -292,6 +292,10 @@ varies by about 6% on this machine. We then
 - planned code 0 at half the frequency of code 63 instead of 48/111 of it,
   since the whole circuit runs code 0 at 0.53 to 0.65 of code 63.
 
+`.ci/run` on a clean clone then took 23.3 minutes and 150 CPU minutes in
+all, with the kamphase run at 18.3 minutes of spec and 2 minutes of
+faults.
+
 The DAC bench's mismatch draws changed with its netlist, which no longer
 holds the ring's devices, while its nominal currents stayed the same. The
 smallest step under mismatch moved from 0.84 to 0.81 LSB.
