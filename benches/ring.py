@@ -237,7 +237,8 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
 # TRIM SEARCH
 
 def search(simulate, runs):
-    """Interpolate or extrapolate toward 400 MHz until two neighbouring codes bracket it."""
+    """Interpolate or extrapolate toward 400 MHz until two neighbouring codes bracket it, or
+    until the guess falls within half a code of a run made already."""
     while True:
         below = [run for run in runs.values() if run.frequency < TARGET_HZ]
         above = [run for run in runs.values() if run.frequency >= TARGET_HZ]
@@ -273,6 +274,9 @@ def search(simulate, runs):
             return first.frequency * ((BASE_UNITS + code) / units) ** exponent
 
         guess = units * (TARGET_HZ / first.frequency) ** (1 / exponent) - BASE_UNITS
+        if round(guess) in runs:
+            # 400 MHz lies within half a code of a run made already, which is then the nearest
+            return
         code = int(np.clip(round(guess), *span))
         if code in runs:
             # a guess within half a code of a run already made: take its neighbour toward 400 MHz

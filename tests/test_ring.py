@@ -49,6 +49,16 @@ def test_search_finds_nearest_code(hz_per_unit, bow, power):
     assert simulator.transients <= ring.SEARCH_RUNS
 
 
+@pytest.mark.parametrize("hz_per_unit, power", [(282.48e6 / 48, 0.738), (340e6 / 48, 0.62)])
+def test_search_on_a_power_law_stops_at_its_first_guess(hz_per_unit, power):
+    # the guess from codes 0 and 63 is exact, so the run at it is the last one
+    simulator = FakeSimulator(hz_per_unit, power=power)
+    best, _, _ = ring.trim(simulator, 1.2)
+    assert simulator.codes[:2] == [63, 0]
+    assert simulator.transients == 3
+    assert best.code == nearest_code(FakeSimulator(hz_per_unit, power=power))
+
+
 def test_search_with_strong_bow_stays_in_count():
     # the first interpolation from the ends lands about ten codes off
     simulator = FakeSimulator(400e6 / 75, bow=0.9)

@@ -294,7 +294,14 @@ varies by about 6% on this machine. We then
 
 `.ci/run` on a clean clone then took 23.3 minutes and 150 CPU minutes in
 all, with the kamphase run at 18.3 minutes of spec and 2 minutes of
-faults.
+faults. Two more runs of the same code took 153 and 180 CPU minutes, the
+trim bench alone 39 and 51 minutes, so the machine's speed varies by a
+fifth from run to run. The trim search now also stops when its guess falls
+within half a code of a run made already, which the straight line in log f
+against log current allows. On the model's curves of the four corners,
+scaled by 0.96 to 1.04, this took the search from 4.6 to 3.9 transients
+with the ends and from 3.6 to 2.8 without them, and it picked the nearest
+code in 71 of 72 searches (the other lay 0.04% farther from 400 MHz).
 
 The DAC bench's mismatch draws changed with its netlist, which no longer
 holds the ring's devices, while its nominal currents stayed the same. The
