@@ -38,7 +38,7 @@ Operating range: 1.08 to 1.32 V, -20 to 85 C. The corners are tt (1.2 V,
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/kamphase.toml`
-that `.ci/run` made on a clean clone of commit f385458 on 2026-12-26,
+that `.ci/run` made on a clean clone of commit 23d0382 on 2026-12-26,
 unless the run column names another. It ended SIGNOFF PASS. Mismatch rows use four fixed seeds a
 corner (eight for the DAC). The whole circuit is simulated on the schematic
 with estimated wire loads, 2 fF on each ring node. The drawn core's own

@@ -302,6 +302,8 @@ against log current allows. On the model's curves of the four corners,
 scaled by 0.96 to 1.04, this took the search from 4.6 to 3.9 transients
 with the ends and from 3.6 to 2.8 without them, and it picked the nearest
 code in 71 of 72 searches (the other lay 0.04% farther from 400 MHz).
+The next `.ci/run` took 24.8 minutes and 160 CPU minutes in all, with 3 to
+5 transients a trim run (mostly 4) and the same figures as before.
 
 The DAC bench's mismatch draws changed with its netlist, which no longer
 holds the ring's devices, while its nominal currents stayed the same. The
