@@ -63,7 +63,7 @@ set grid 0.005
 set device_gap 0.26
 set tap_clearance 0.6
 set track_pitch 0.5
-set ring_pitch 1.4
+set ring_pitch 2.0
 set power_width 0.6
 set power_pitch 0.9
 set part_gap 0.9
@@ -145,9 +145,6 @@ array set row_flipped {}
 
 proc new_row {name type {flipped 0}} {
     global rows row_items row_type row_cursor row_flipped
-    if {$flipped && $type ne "pmos"} {
-        error "$name: only PMOS rows are drawn with the gate contacts below"
-    }
     lappend rows $name
     set row_items($name) {}
     set row_type($name) $type
@@ -244,16 +241,16 @@ proc place_array {row drains gate rail type width length} {
 # Every stage is one column tile: its starving NMOS in the bottom row, the NMOS switches,
 # hold and buffer devices above it, the PMOS ones above the ring band, then the starving
 # PMOS in two rows. Every tile is drawn alike, and the diode tile sits in the same rows at
-# the left end. The switch rows face each other across the band, and the PMOS switch
-# row is drawn with its gate contacts below and sits half a stub pitch to the right, so its
-# ring stubs pass the NMOS ones inside the band.
+# the left end. The PMOS switch row is drawn with its gate contacts below, so both switch
+# rows turn their gates to the band, and the starving NMOS row with its gate contacts
+# below, so its drains face the enable device above it.
 set left_edge 7.5
 set stage_rows {mirror_n switch_n switch_p mirror_p1 mirror_p2}
 set band_owner {switch_n up}
 set band_guest {switch_p down}
-set switch_offset 0.5
+set ring_split 4.95
 
-new_row mirror_n nmos
+new_row mirror_n nmos 1
 new_row switch_n nmos
 new_row switch_p pmos 1
 new_row mirror_p1 pmos
@@ -311,7 +308,6 @@ foreach row {mirror_p1 mirror_p2} piece [split_even [mirror_sequence {XMPD ictl 
 if {[lindex [size_of XMPD] 3] % 2} {
     place_fingers mirror_p2 xd_xmpd pmos $unit_p $length_p {vdd ictl} ictl
 }
-advance switch_p [expr {$row_cursor(switch_p) + $switch_offset}]
 place_device switch_n XMEN1 xmen1 enb en vss
 place_device switch_p XMEP1 xmep1 enb en vdd
 place_device switch_n XMEN2 xmen2 enbuf enb vss
@@ -334,19 +330,22 @@ foreach stage $order {
         place_array $row $piece ictl vdd pmos $unit_p $length_p
     }
 
-    advance switch_p [expr {$row_cursor(switch_p) + $switch_offset}]
-    place_device switch_n XMNE x${stage}_xmne ne$stage enbuf sn$stage
+    # The ring devices of the NMOS row sit at the left of the tile and those of the PMOS
+    # row at the right, so that no two ring risers run side by side. The enable NMOS is
+    # turned to put its ne strip on the switch side.
+    place_device switch_n XMN1 xb${stage}_xmn1 mid$stage $out vss
     place_device switch_n XMNW x${stage}_xmnw $out $in_n ne$stage
     place_device switch_n XML xh${stage}_xml $out $gate_n vss
-    place_device switch_n XMN1 xb${stage}_xmn1 mid$stage $out vss
+    place_device switch_n XMNE x${stage}_xmne sn$stage enbuf ne$stage
     place_device switch_n XMN2 xb${stage}_xmn2 $phase mid$stage vss
 
+    place_device switch_p XMP2 xb${stage}_xmp2 $phase mid$stage vdd
     place_device switch_p XMPE x${stage}_xmpe se$stage enb sp$stage
+    advance switch_p [expr {max($row_cursor(switch_p), $start + $ring_split)}]
     place_device switch_p XMPW x${stage}_xmpw $out $in_p se$stage
     place_device switch_p XMPA x${stage}_xmpa $out $in_n se$stage
     place_device switch_p XMH xh${stage}_xmh $out $gate_p vdd
     place_device switch_p XMP1 xb${stage}_xmp1 mid$stage $out vdd
-    place_device switch_p XMP2 xb${stage}_xmp2 $phase mid$stage vdd
 }
 set columns_end [align $stage_rows 0.0]
 set band_low [expr {$column_x([lindex $order 0]) - 0.2}]
@@ -375,18 +374,6 @@ foreach net {ictl vbn en enb enbuf} {
 }
 if {$x > $left_edge - 0.5} {
     error "left trunks reach the first row item"
-}
-foreach stage $order {
-    set x [expr {$column_x($stage) + 0.2}]
-    set phase [lindex [lsearch -inline -index 0 [lmap {a b} $buffers {list $a $b}] $stage] 1]
-    set out [lindex [lsearch -inline -index 0 [lmap {a b c d} $ring {list $a $b $c $d}] $stage] 3]
-    # the ring trunk sits between the two quiet starving nodes, away from the buffer's
-    # inner node and from the next column
-    foreach net [list sp$stage $out sn$stage $phase mid$stage] {
-        set trunk_x($net) $x
-        set trunk_width($net) 0.2
-        set x [expr {$x + ($net eq $out || $net eq "sp$stage" ? 0.7 : $trunk_pitch)}]
-    }
 }
 set x [expr {$right_edge + 1.0}]
 foreach net {vdd_right vss_right} {
@@ -423,8 +410,17 @@ foreach row $rows {
             set gate_side down
             set gate_y 0.15
         }
+        # An array's rail strips are joined by a Metal3 strap over the fingers, and only the
+        # outer two reach the rail track, so no rail stub runs between the drain stubs.
+        set rail [expr {$instance eq "array" ? [lindex $strips 0] : ""}]
         for {set k 0} {$k <= $fingers} {incr k} {
-            lappend pins [list [expr {$origin + $first + $k * $pitch}] $middle [lindex $strips $k] $strip_side]
+            set net [lindex $strips $k]
+            set x [expr {$origin + $first + $k * $pitch}]
+            if {$net eq $rail} {
+                lappend pins [list $x $middle $net strap]
+                if {$k > 0 && $k < $fingers} continue
+            }
+            lappend pins [list $x $middle $net $strip_side]
         }
         for {set k 0} {$k < $fingers} {incr k} {
             set gate_x [expr {$origin + $first + ($k + 0.5) * $pitch}]
@@ -436,9 +432,52 @@ foreach row $rows {
     set row_height($row) $height
 }
 
+# STAGE TRUNKS
+# The buffer's trunks cross the band, so they keep clear of the tile's ring risers.
+set ring_nets {n0 n1 n2 n3 n4}
+set riser_x {}
+foreach row {switch_n switch_p} {
+    foreach pin $row_pins($row) {
+        lassign $pin x y net direction
+        if {$net in $ring_nets} {
+            lappend riser_x $x
+        }
+    }
+}
+
+proc clear_of_risers {x} {
+    global riser_x
+    foreach riser $riser_x {
+        if {abs($x - $riser) < 0.9} {
+            return 0
+        }
+    }
+    return 1
+}
+
+foreach stage $order {
+    set x [expr {$column_x($stage) + 0.2}]
+    set phase [lindex [lsearch -inline -index 0 [lmap {a b} $buffers {list $a $b}] $stage] 1]
+    set out [lindex [lsearch -inline -index 0 [lmap {a b c d} $ring {list $a $b $c $d}] $stage] 3]
+    foreach net [list $phase mid$stage] {
+        while {![clear_of_risers $x]} {
+            set x [expr {$x + 0.05}]
+        }
+        set trunk_x($net) $x
+        set trunk_width($net) 0.2
+        set x [expr {$x + $trunk_pitch}]
+    }
+
+    # the starving nodes stay clear of the band, so their trunks rise from the enable
+    # devices' own strips
+    foreach {net row} [list sp$stage switch_p sn$stage switch_n] {
+        set trunk_x($net) [lindex [lsearch -inline -index 2 $row_pins($row) $net] 0]
+        set trunk_width($net) 0.2
+    }
+}
+
 # CHANNEL PARTS
 # The part below a row takes the stubs that leave it downward, the part above the rest.
-set ring_nets {n0 n1 n2 n3 n4}
 set power_nets {vdd vss}
 array set part_nets {}
 foreach row $rows {
@@ -466,7 +505,10 @@ foreach key [array names part_nets] {
     }
 }
 proc needs_trunk {net} {
-    global part_count ports
+    global part_count ports ring_nets
+    if {$net in $ring_nets} {
+        return 0
+    }
     return [expr {$part_count($net) > 1 || $net in $ports}]
 }
 foreach net [array names part_count] {
@@ -476,23 +518,38 @@ foreach net [array names part_count] {
 }
 
 # TRACKS
-# Ring nodes take one band of tracks as wide as the stage columns, between the two switch
-# rows. Other nets share tracks where their spans leave room.
+# Ring nodes take no channel track. Other nets share tracks where their spans leave room.
 proc power_span {net} {
     global trunk_x
     return [list $trunk_x($net) $trunk_x(${net}_right)]
 }
 
-proc assign_tracks {spans row direction} {
-    global ring_nets power_nets trunk_x band_low band_high band_owner band_guest
-    set band {}
-    if {[list $row $direction] eq $band_owner} {
-        set band $ring_nets
+proc pack_tracks {entries} {
+    set packed {}
+    foreach entry [lsort -real -index 1 $entries] {
+        lassign $entry net low high
+        set placed 0
+        for {set t 0} {$t < [llength $packed]} {incr t} {
+            set last [lindex $packed $t end 2]
+            if {$low > $last + 1.0} {
+                lset packed $t [concat [lindex $packed $t] [list $entry]]
+                set placed 1
+                break
+            }
+        }
+        if {!$placed} {
+            lappend packed [list $entry]
+        }
     }
+    return $packed
+}
+
+proc assign_tracks {spans row direction} {
+    global ring_nets power_nets trunk_x
     set power {}
     set other {}
     dict for {net span} $spans {
-        if {$net in $ring_nets && [list $row $direction] in [list $band_owner $band_guest]} continue
+        if {$net in $ring_nets} continue
         lassign $span low high
         if {[info exists trunk_x($net)] && [needs_trunk $net]} {
             set low [expr {min($low, $trunk_x($net))}]
@@ -505,41 +562,11 @@ proc assign_tracks {spans row direction} {
         }
     }
     set tracks {}
-    set shared {}
-    foreach entry [lsort -real -index 1 $other] {
-        lassign $entry net low high
-        set placed 0
-        for {set t 0} {$t < [llength $shared]} {incr t} {
-            set last [lindex $shared $t end 2]
-            if {$low > $last + 1.0} {
-                lset shared $t [concat [lindex $shared $t] [list $entry]]
-                set placed 1
-                break
-            }
-        }
-        if {!$placed} {
-            lappend shared [list $entry]
-        }
-    }
-    foreach track $shared {
+    foreach track [pack_tracks $other] {
         lappend tracks [list signal $track]
     }
-
     foreach entry $power {
         lappend tracks [list power [list $entry]]
-    }
-
-    # the band lies beyond the row's own tracks, where the facing row's stubs reach it
-    # Ring stubs end on their own track and no shield runs between the ring tracks, which
-    # took 7 fF off every ring node. Shields at a 0.7 um pitch with stubs across the whole
-    # band spaced the phases to 0.15% instead of 0.63% (tt, extracted), but the ring ran
-    # 12% slower.
-    if {[llength $band]} {
-        lappend tracks [list shield [list [list vss {*}[power_span vss]]]]
-        foreach net $band {
-            lappend tracks [list ring [list [list $net $band_low $band_high]]]
-        }
-        lappend tracks [list shield [list [list vss {*}[power_span vss]]]]
     }
     return $tracks
 }
@@ -548,8 +575,8 @@ proc assign_tracks {spans row direction} {
 # Stack from the bottom: down part of a row, the row, its up part, then the next row's
 # down part. Track lists run from the row outward.
 proc pitch_of {kind} {
-    global track_pitch power_pitch ring_pitch
-    return [dict get [dict create power $power_pitch ring $ring_pitch shield $ring_pitch signal $track_pitch] $kind]
+    global track_pitch power_pitch
+    return [dict get [dict create power $power_pitch signal $track_pitch] $kind]
 }
 
 proc part_height {tracks} {
@@ -593,6 +620,16 @@ foreach row $rows {
     }
     set track_y($row,up) $placed
     set y [expr {$y + $part_gap}]
+}
+
+# RING BAND
+# The ring tracks run on Metal5 over the gap between the switch rows, clear of the
+# substrate, in an order that puts nodes switching together side by side.
+set band_order {n0 n2 n4 n1 n3}
+set band_middle [expr {($row_base(switch_n) + $row_height(switch_n) + $row_base(switch_p)) / 2}]
+array set band_y {}
+foreach net $band_order index [lsearch -all $band_order *] {
+    set band_y($net) [expr {$band_middle + ($index - 2) * $ring_pitch}]
 }
 
 # DRAW
@@ -660,10 +697,7 @@ rect nwell [expr {$left_edge - 0.6}] [expr {$low_p - 0.6}] [expr {$right_edge + 
 
 # stubs and vias
 proc track_of {row direction net} {
-    global track_y ring_nets band_owner band_guest
-    if {$net in $ring_nets && [list $row $direction] eq $band_guest} {
-        lassign $band_owner row direction
-    }
+    global track_y
     foreach entry $track_y($row,$direction) {
         set y [lindex $entry 0]
         foreach segment [lindex $entry 2] {
@@ -675,10 +709,53 @@ proc track_of {row direction net} {
     error "$net has no track below or above $row"
 }
 
+# A ring gate climbs to Metal5 where it leaves its row. The Metal3 pad reaches back over
+# the device, because the first channel track lies just beyond the row (M3.d).
+proc ring_stack {x pin_y direction ty} {
+    set sign [expr {$direction eq "up" ? 1 : -1}]
+    set vy [expr {$pin_y + $sign * 0.1}]
+    set outer [expr {$vy + $sign * 0.15}]
+    set inner [expr {$vy - $sign * 0.65}]
+    set reach [expr {$pin_y + $sign * 0.75}]
+    rect m2 [expr {$x - 0.1}] [expr {min($pin_y, $reach)}] [expr {$x + 0.1}] [expr {max($pin_y, $reach)}]
+    rect via2 [expr {$x - 0.1}] [expr {$vy - 0.1}] [expr {$x + 0.1}] [expr {$vy + 0.1}]
+    rect m3 [expr {$x - 0.1}] [expr {min($inner, $outer)}] [expr {$x + 0.1}] [expr {max($inner, $outer)}]
+    return [riser $x $vy $ty]
+}
+
+proc riser {x from ty} {
+    rect via3 [expr {$x - 0.1}] [expr {$from - 0.1}] [expr {$x + 0.1}] [expr {$from + 0.1}]
+    set low [expr {min($from, $ty) - 0.15}]
+    set high [expr {max($from, $ty) + 0.15}]
+    if {$high - $low < 0.8} {
+        set high [expr {$low + 0.8}]
+    }
+    rect m4 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+    rect via4 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
+    return [list $x $low $high]
+}
+
+set risers {}
+array set ring_drains {}
+array set rail_straps {}
 foreach row $rows {
     foreach pin $row_pins($row) {
         lassign $pin x y net direction
         set pin_y [expr {$row_base($row) + $y}]
+        if {$net in $ring_nets && [list $row $direction] in [list $band_owner $band_guest]} {
+            lappend risers [list $net {*}[ring_stack $x $pin_y $direction $band_y($net)]]
+            continue
+        }
+        if {$net in $ring_nets} {
+            lappend ring_drains($row,$net) [list $x $pin_y]
+            continue
+        }
+        if {$direction eq "strap"} {
+            lappend rail_straps($row,$net,$pin_y) $x
+            rect m2 [expr {$x - 0.1}] [expr {$pin_y - 0.375}] [expr {$x + 0.1}] [expr {$pin_y + 0.375}]
+            rect via2 [expr {$x - 0.1}] [expr {$pin_y - 0.1}] [expr {$x + 0.1}] [expr {$pin_y + 0.1}]
+            continue
+        }
         lassign [track_of $row $direction $net] ty kind
         set end $ty
         if {$direction eq "down"} {
@@ -688,6 +765,43 @@ foreach row $rows {
         }
         rect via2 [expr {$x - 0.1}] [expr {$ty - 0.1}] [expr {$x + 0.1}] [expr {$ty + 0.1}]
     }
+}
+
+# rail straps
+foreach key [array names rail_straps] {
+    lassign [split $key ,] row net y
+    set xs [lsort -real $rail_straps($key)]
+    rect m3 [expr {[lindex $xs 0] - 0.15}] [expr {$y - 0.1}] [expr {[lindex $xs end] + 0.15}] [expr {$y + 0.1}]
+}
+
+# A stage's ring drains in one row are joined by a Metal3 strap over its devices, at the
+# strip middle farthest from the gate contacts, and the last of them climbs to the band.
+foreach key [lsort [array names ring_drains]] {
+    lassign [split $key ,] row net
+    set pins [lsort -real -index 0 $ring_drains($key)]
+    set heights [lmap pin $pins {lindex $pin 1}]
+    set strap_y [expr {$row_flipped($row) ? [tcl::mathfunc::max {*}$heights] : [tcl::mathfunc::min {*}$heights]}]
+    # every Metal2 piece is at least 0.75 um long (M2.d), grown away from the gates
+    set away [expr {$row_flipped($row) ? 1 : -1}]
+    foreach pin $pins {
+        lassign $pin x pin_y
+        set low [expr {min($pin_y, $strap_y) - 0.15}]
+        set high [expr {max($pin_y, $strap_y) + 0.15}]
+        if {$high - $low < 0.75} {
+            if {$away > 0} {
+                set high [expr {$low + 0.75}]
+            } else {
+                set low [expr {$high - 0.75}]
+            }
+        }
+        rect m2 [expr {$x - 0.1}] $low [expr {$x + 0.1}] $high
+        rect via2 [expr {$x - 0.1}] [expr {$strap_y - 0.1}] [expr {$x + 0.1}] [expr {$strap_y + 0.1}]
+    }
+    set first [lindex $pins 0 0]
+    set last [lindex $pins end 0]
+    set short [expr {max(0, (0.5 - ($last - $first)) / 2)}]
+    rect m3 [expr {$first - 0.15 - $short}] [expr {$strap_y - 0.1}] [expr {$last + 0.15 + $short}] [expr {$strap_y + 0.1}]
+    lappend risers [list $net {*}[riser $last $strap_y $band_y($net)]]
 }
 
 # tracks, with their span widened to every stub
@@ -738,6 +852,31 @@ foreach row $rows {
     }
 }
 
+# band tracks, labelled at their right end
+foreach net $band_order {
+    set y $band_y($net)
+    rect m5 [expr {$band_low - 0.15}] [expr {$y - 0.1}] [expr {$band_high + 0.15}] [expr {$y + 0.1}]
+    box [snap [expr {$band_high - 0.25}]]um [snap [expr {$y - 0.1}]]um [snap [expr {$band_high + 0.15}]]um [snap [expr {$y + 0.1}]]um
+    label $net e m5
+}
+
+# risers and trunks share Metal4
+foreach riser $risers {
+    lassign $riser riser_net x low high
+    foreach net [array names trunk_low] {
+        set clearance [expr {0.1 + $trunk_width($net) / 2 + 0.21}]
+        if {abs($x - $trunk_x($net)) < $clearance && $low < $trunk_high($net) + 0.36 && $high > $trunk_low($net) - 0.36} {
+            error "$riser_net riser at x $x meets the $net trunk"
+        }
+    }
+    foreach other $risers {
+        lassign $other other_net other_x other_low other_high
+        if {$other_net ne $riser_net && abs($x - $other_x) < 0.41 && $low < $other_high + 0.21 && $high > $other_low - 0.21} {
+            error "$riser_net riser at x $x meets the $other_net riser"
+        }
+    }
+}
+
 # trunks, labelled at their top end
 foreach net [array names trunk_low] {
     set half [expr {$trunk_width($net) / 2}]
@@ -746,7 +885,7 @@ foreach net [array names trunk_low] {
     set high [expr {max($trunk_high($net) + 0.15, $low + 0.8)}]
     set name [string map {_right ""} $net]
     rect m4 [expr {$x - $half}] $low [expr {$x + $half}] $high
-    if {$name in $ports || $name in $ring_nets} {
+    if {$name in $ports} {
         box [snap [expr {$x - $half}]]um [snap [expr {$high - 0.4}]]um [snap [expr {$x + $half}]]um [snap $high]um
         label $name n m4
     }

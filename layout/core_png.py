@@ -13,6 +13,7 @@ LAYERS = [
     (10, 0, 0x8E24AA, "Metal2"),
     (30, 0, 0xFB8C00, "Metal3"),
     (50, 0, 0x00897B, "Metal4"),
+    (67, 0, 0x6D4C41, "Metal5"),
 ]
 
 view = pya.LayoutView()

@@ -192,16 +192,18 @@ test is timed with recovery and removal. Both Liberty corners (slow
 ## Drawn core
 
 The ring and its five buffers are drawn in Magic Tcl (layout/core.tcl) on
-72.72 x 52.64 um (3828 um2), with 0 DRC errors and an LVS match
+72.72 x 40.84 um (2970 um2), with 0 DRC errors and an LVS match
 (signoff/core.toml). Our own script holds LU.b and the wide-metal spacing
 rules on it (`make rules`).
 
 ![core layout](core_layout.png)
 
-Each extracted ring node carries 21.1 to 21.9 fF of wiring besides about
-29 fF of devices. With it, the whole circuit reaches only 396.6 MHz and
-577 uW at code 63 at tt (trim bench, extracted core, no mismatch), so the
-trim range does not reach 400 MHz on the extraction yet, and the binding
-rows above are met on the schematic only. signoff/pending lists this
-(core_extracted), and the design notes record three floorplans and the
-analysis, which calls for about 8 fF a node.
+Each extracted ring node carries 13.4 to 14.1 fF of wiring besides about
+29 fF of devices (floorplan 7 of the design notes, read from `signoff
+extract` by layout/node_table.py). On that extraction the whole circuit
+trims to 401.5 MHz at code 25 with 477.5 uW at tt, and code 63 gives
+415.0 MHz at ss_cold (trim bench through a copy of the configuration whose
+core takes the layout key, no mismatch), 3.7% over 400 MHz against the 5%
+that the node budget asks for. The binding rows above are therefore met on
+the schematic only, and signoff/pending lists this (core_extracted). The
+design notes give the mirror gain that would close it.

@@ -136,8 +136,9 @@ ff. The gain stays under the +25% aimed for at tt because of the fight below.
 
 The core is drawn by layout/core.tcl on the kit's Magic device generators and
 signed off alone in signoff/core.toml (DRC, LVS, C-only extraction, the
-core's phase and swing rows at 37 uA). Three floorplans were drawn and
-extracted, with the 14/10 mirror sizes of the time.
+core's phase and swing rows at 37 uA). Floorplans 1 to 3 were drawn with
+the 14/10 mirror sizes of the time, and floorplans 4 to 8 with the present
+sizes (11-unit diode, 14 and 8 starving units).
 
 1. **Starving devices in interdigitated mirror rows.** Every stage's drain
    node above its PMOS switches (sp) carried about 35 fF of wiring and the
@@ -165,10 +166,133 @@ refuses ideal capacitors in spice/core.spice), and the drawn core's use in
 them stands in signoff/pending. Note that the estimate is a tenth of what
 this floorplan draws. About 8 fF of
 wiring per ring node would bring ss_cold back to 400 MHz at code 63 at the
-present current. A shorter tile row is the first thing to try. More mirror
-gain alone is unlikely to serve, because the extracted core already drew
-564 uW at 393 MHz at tt against the 500 uW of the power row, and more gain
-only lowers the diodes' share.
+present current. More mirror gain alone was not expected to serve, because
+the extracted core already drew 564 uW at 393 MHz at tt against the 500 uW
+of the power row, and more gain only lowers the diodes' share.
+
+### Floorplans 4 to 8
+
+Every floorplan below was extracted by `signoff extract signoff/core.toml
+core` and read by layout/node_table.py. Its phase error is the core's phase
+row of signoff/core.toml (extracted core at 37 uA, no mismatch), from a
+`signoff run --only spec` of that drawing, except floorplan 7, whose figures
+come from the whole signoff run of the committed layout. Floorplan 3 gave
+0.628, 0.609, 0.620 and 0.603% at tt, ss_hot, ss_cold and ff_cold in the
+same row.
+
+| Floorplan | Size (um) | Area (um2) | Ring node wiring (fF) | sp, se, ne, sn (fF) | Phase error tt, ss_hot, ss_cold, ff_cold (%) |
+|---|---|---|---|---|---|
+| 3 | 72.72 x 52.64 | 3828 | 21.1 to 21.9 | 7.1, 4.0, 3.2, 5.5 | 0.628, 0.609, 0.620, 0.603 |
+| 4 | 72.72 x 52.64 | 3828 | 21.2 to 21.8 | 7.2, 4.0, 3.2, 5.5 | 0.445, 0.518, 0.534, 0.377 |
+| 5 | 72.72 x 41.84 | 3043 | 19.2 to 21.5 | 7.1, 4.0, 3.1, 5.5 | 0.735, 0.771, 0.783, 0.736 |
+| 6 | 72.72 x 40.84 | 2970 | 14.5 to 16.1 | 6.3, 3.0, 4.9, 4.8 | 0.401, 0.541, 0.546, 0.485 |
+| 7 | 72.72 x 40.84 | 2970 | 13.4 to 14.1 | 6.3, 3.0, 4.5, 4.9 | 0.087, 0.217, 0.256, 0.125 |
+| 8 | 72.72 x 40.34 | 2934 | 13.8 to 14.3 | 6.4, 2.9, 3.1, 4.8 | 0.300, 0.307, 0.303, 0.366 |
+
+4. **Band order.** Floorplan 3 with its band tracks in the order n0, n2,
+   n4, n1, n3, so that neighbouring tracks carry nodes that switch in the
+   same direction, 2T/10 apart. In the order n0 to n4 every neighbour
+   switched against its track.
+5. **Band on Metal5.** The channel between the switch rows lost its ring
+   tracks. The band runs on Metal5 over that gap at a 1.2 um pitch, and
+   each ring gate climbs to it by a via stack and a Metal4 riser where it
+   leaves its row. The ring drains kept their channel tracks and the
+   Metal4 trunk that joins them. The core lost 11 um of height.
+6. **Drains strapped over their devices.** A stage's ring drains in one
+   row are joined by a Metal3 strap over the devices, and one riser climbs
+   from the strap, so no ring node has a channel track or a trunk any more.
+   The ring devices of the NMOS switch row sit at the left of the tile and
+   those of the PMOS row at the right. The buffer trunks keep 0.9 um from
+   every riser. The rail strips of every mirror array are joined by a
+   Metal3 strap over the fingers, and only the outer two reach the rail
+   track, so no rail stub runs between the drain stubs. The starving NMOS
+   row is drawn with its gate contacts below, so its drains face the enable
+   device.
+7. **Band pitch 2.0 um** (the committed layout). Metal5 is thick, and at
+   1.2 um each band neighbour took 3.0 to 3.2 fF of a node. The enable NMOS
+   is also turned to put its ne strip next to the NMOS switch.
+8. **Risers across the whole gap** (tried after floorplan 7, not kept). The
+   tile order came from a search that keeps the risers of nodes switching
+   against each other over 2 um apart, and every riser spans the whole gap,
+   so no riser depends on where its track lies. The coupling between those
+   nodes came out even (0.55 to 0.60 fF), yet the phases were spaced worse
+   than in floorplan 7.
+
+The node table of floorplan 7, in fF (`signoff extract` of the committed
+layout, layout/node_table.py):
+
+| node | vss | vdd | n0 | n1 | n2 | n3 | n4 | se | ne | sp | sn | buffer | rest | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| n0 | 3.27 | 1.47 | 0.00 | 0.67 | 2.13 | 0.77 | 0.61 | 1.13 | 1.16 | 0.00 | 0.02 | 0.47 | 1.91 | 13.62 |
+| n1 | 1.94 | 1.91 | 0.67 | 0.00 | 0.71 | 1.81 | 1.94 | 1.13 | 1.15 | 0.00 | 0.01 | 0.81 | 1.47 | 13.55 |
+| n2 | 2.28 | 1.79 | 2.13 | 0.71 | 0.00 | 0.58 | 2.07 | 1.13 | 1.15 | 0.00 | 0.02 | 0.60 | 1.48 | 13.94 |
+| n3 | 2.33 | 2.37 | 0.77 | 1.81 | 0.58 | 0.00 | 0.83 | 1.16 | 1.15 | 0.01 | 0.01 | 0.95 | 1.45 | 13.43 |
+| n4 | 2.20 | 1.91 | 0.61 | 1.94 | 2.07 | 0.83 | 0.00 | 1.13 | 1.15 | 0.00 | 0.01 | 0.69 | 1.55 | 14.09 |
+
+| stage node | stage 0 | stage 1 | stage 2 | stage 3 | stage 4 |
+|---|---|---|---|---|---|
+| sp | 6.34 | 6.34 | 6.34 | 6.34 | 6.34 |
+| se | 3.02 | 3.03 | 3.02 | 3.03 | 3.03 |
+| ne | 4.51 | 4.50 | 4.50 | 4.50 | 4.50 |
+| sn | 4.88 | 4.88 | 4.86 | 4.89 | 4.88 |
+
+The core alone at 37 uA runs at 414.8 MHz at tt and 344.4 MHz at ss_cold
+on floorplan 7, against 305.5 and 259.7 MHz on floorplan 3 (phase row runs,
+extracted core). The wiring stays above the 6 fF of the node budget. The band still spans
+all five tiles (48 um), and the fourteen starving PMOS fingers need two
+rows to fit a 9.7 um tile. Of each node's wiring 4.2 to 5.5 fF couples to
+the other ring nodes and 1.9 to 3.3 fF to vss, and most of the rest sits
+on the switches' own strips and the buffer.
+
+### Mirror gain for the drawn core
+
+The trim bench was run on the extraction of floorplan 7 through a copy of
+signoff/kamphase.toml whose core takes the layout key (`signoff sim ...
+trim --samples 0`, no mismatch). It trims tt to 401.5 MHz at code 25 with
+477.5 uW, and ss_cold to 399.5 MHz at code 53, where code 63 gives
+415.0 MHz. That is 3.7% over 400 MHz, short of the 5% that the node budget
+asks for with every mismatch sample. The rule of 3% a fF had predicted
+less, 315 MHz x 50.5 fF / (29 fF + 14.1 fF) = 369 MHz, from the whole
+circuit's 315.2 MHz on floorplan 3 and the worst ring node.
+
+At ss_cold the frequency rises only 3.9% from code 53 to code 63 for 9.9%
+more current, so a gain step buys less than its current. A diode of 10
+fingers (gain 14/10, 10% more starving current) is estimated at about
+431 MHz at code 63, and one of 9 fingers (14/9, 22%) at about 448 MHz,
+with XMPM, XMPS, XMNS and XMND unchanged so that Ip/In stays 0.875. The
+diode then carries 10 or 22% more current a finger, so its Vsg at ss_cold,
+1.08 V, code 63 (660 mV now) must be rechecked against the headroom row.
+XMPD stays at 11 fingers here, because the change moves every whole-circuit
+row and needs the trim bench with mismatch on the extraction first.
+
+### Failures met in the redraw
+
+- **Band on Metal5 at a 1.2 um pitch.** Metal5 is thick, so each band
+  neighbour took 3.0 to 3.4 fF, more than the Metal3 band of
+  floorplan 3 at 1.4 um. A 2.0 um pitch brought it to 1.8 to 2.1 fF and the
+  nodes to 13.4 to 14.1 fF. A 2.6 um pitch saved another 0.5 fF but spaced
+  the phases worse (0.26% against 0.09% at tt, hand run of the extracted
+  phase deck), and grounded Metal5 shields at the band's edges gave 0.11%.
+- **Risers side by side.** In the first drawing of floorplan 6 a stage's
+  strap riser ran 0.045 um from the facing row's riser of the node before
+  it over 4 um, well inside M4.b, and put 5.2 fF between n0 and n1 and
+  between n2 and n3. The ring devices now sit in separate halves of the tile, and the
+  script stops when two risers of different nodes come closer than 0.41 um
+  or a riser meets a trunk.
+- **Rail stubs beside the gate contacts.** Rail stubs run up between the
+  mirror fingers broke M2.b against the gate contacts' Metal2 pads. The
+  rails are strapped on Metal3 instead.
+- **One track for sp on both sides of a channel.** A shared sp track
+  beyond the power track of the PMOS switch row raised sp from 6.3 to
+  7.3 fF, because every stub then crossed both power tracks. Inside the
+  power track, the switch row's vdd stubs crossed the mirror's sp stubs and
+  LVS found them shorted. Neither was kept.
+- **sp and sn above their 3 fF.** sp carries 6.3 fF (4.0 of it to the
+  well) and sn 4.9 fF, against the node budget's 3 fF. The starving PMOS
+  spans two rows joined by a trunk, and the starving NMOS keeps a track of
+  its own beside the enable device's, joined to it by a trunk. Cutting them
+  further needs a wider tile, which lengthens the band, or a different
+  mirror shape.
 
 ## DAC and bias
 
@@ -258,7 +382,9 @@ CI. By bench: trim 92, modes 29, pushing 22, drift 18, dac 16, the DAC fault
 
 The next whole run took 28.3 minutes and 151 CPU minutes, and the DAC fault
 31 s. signoff/core.toml adds about 4 minutes on 8 cores (spec 114 s, faults
-104 s, DRC, LVS and extraction 16 s).
+104 s, DRC, LVS and extraction 16 s). On floorplan 7 of the drawn core,
+`signoff run signoff/core.toml -j 3` took 7.2 minutes and 9.8 CPU minutes
+(spec 134 s, faults 300 s).
 
 With the model, counter, logic and flow benches the first whole run of
 signoff/kamphase.toml took 28.9 minutes and 171 CPU minutes, which with
