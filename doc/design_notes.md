@@ -290,9 +290,12 @@ row and needs the trim bench with mismatch on the extraction first.
 - **sp and sn above their 3 fF.** sp carries 6.3 fF (4.0 of it to the
   well) and sn 4.9 fF, against the node budget's 3 fF. The starving PMOS
   spans two rows joined by a trunk, and the starving NMOS keeps a track of
-  its own beside the enable device's, joined to it by a trunk. Cutting them
-  further needs a wider tile, which lengthens the band, or a different
-  mirror shape.
+  its own beside the enable device's, joined to it by a trunk. The core
+  bench on the extraction (the copy of the configuration above, no
+  mismatch) prints a head start of 19.8, 19.5, 20.6 and 19.7% of vdd at tt,
+  ss_hot, ss_cold and ff_cold, against 17 to 18% on the schematic, with the
+  ring nodes within 6.1% of both rails. Cutting sp and sn further needs a
+  wider tile, which lengthens the band, or a different mirror shape.
 
 ## DAC and bias
 
