@@ -67,7 +67,7 @@ rows come from `signoff run signoff/core.toml` on its extraction.
 | Logic bench failures, unknown outputs after reset | 0 of 29 cases, 0 | 0 | logic bench, RTL and model |
 | Test block setup and hold slack, slow and fast Liberty, 5% derate | +0.297 ns, +0.124 ns | at least 0 | flow bench, routed netlist |
 | Test block router violations | 0 | 0 | flow bench, routed layout |
-| Drawn core alone at 37 uA | 305 MHz and 0.63% phase error at tt, 0.60 to 0.63% over the corners | phase error 1% | core phase bench of signoff/core.toml, extracted |
+| Drawn core alone at 37 uA | 414.8 MHz and 0.087% phase error at tt, 0.087 to 0.256% over the corners | phase error 0.5% | core phase bench of signoff/core.toml, extracted, run of commit bfb31c4 |
 
 ## Code to frequency
 

@@ -249,21 +249,25 @@ on the switches' own strips and the buffer.
 The trim bench was run on the extraction of floorplan 7 through a copy of
 signoff/kamphase.toml whose core takes the layout key (`signoff sim ...
 trim --samples 0`, no mismatch). It trims tt to 401.5 MHz at code 25 with
-477.5 uW, and ss_cold to 399.5 MHz at code 53, where code 63 gives
-415.0 MHz. That is 3.7% over 400 MHz, short of the 5% that the node budget
-asks for with every mismatch sample. The rule of 3% a fF had predicted
-less, 315 MHz x 50.5 fF / (29 fF + 14.1 fF) = 369 MHz, from the whole
-circuit's 315.2 MHz on floorplan 3 and the worst ring node.
+477.5 uW, and ss_cold to 399.5 MHz at code 53, where code 63 gives 415.0
+MHz. With the four mismatch seeds at ss_cold (`--samples 4`) code 63 gives
+408.2 to 415.0 MHz and the trim codes run from 53 to 58, so the worst
+sample clears 400 MHz by 2.0%, short of the 5% that the node budget asks
+for. The rule of 3% a fF had predicted less, 315 MHz x 50.5 fF / (29 fF +
+14.1 fF) = 369 MHz, from the whole circuit's 315.2 MHz on floorplan 3 and
+the worst ring node.
 
 At ss_cold the frequency rises only 3.9% from code 53 to code 63 for 9.9%
-more current, so a gain step buys less than its current. A diode of 10
-fingers (gain 14/10, 10% more starving current) is estimated at about
-431 MHz at code 63, and one of 9 fingers (14/9, 22%) at about 448 MHz,
-with XMPM, XMPS, XMNS and XMND unchanged so that Ip/In stays 0.875. The
-diode then carries 10 or 22% more current a finger, so its Vsg at ss_cold,
-1.08 V, code 63 (660 mV now) must be rechecked against the headroom row.
-XMPD stays at 11 fingers here, because the change moves every whole-circuit
-row and needs the trim bench with mismatch on the extraction first.
+more current, about as the 0.4th power of the current, so a gain step buys
+less than its current. Scaled that way from the worst sample, a diode of 10
+fingers (gain 14/10, 10% more starving current) gives about 424 MHz at code
+63, 6% over 400 MHz with no room left, and one of 9 fingers (14/9, 22%)
+about 442 MHz, 10% over. XMPM, XMPS, XMNS and XMND stay as they are, so
+Ip/In stays 0.875. The diode then carries 10 or 22% more current a finger,
+so its Vsg at ss_cold, 1.08 V, code 63 (660 mV now) must be rechecked
+against the headroom row. XMPD stays at 11 fingers here, because the change
+also moves every whole-circuit row on the schematic, and the headroom of a
+9-finger diode has not been run yet.
 
 ### Failures met in the redraw
 
