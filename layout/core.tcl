@@ -1,7 +1,7 @@
 # DEVICE SIZES
 # one line a schematic device of spice/core.spice: total w, l and finger count
 set sizes {
-    XMPD  pmos 11   0.5  11
+    XMPD  pmos 10   0.5  10
     XMPM  pmos 8    0.5  8
     XMND  nmos 4    0.5  4
     XMSC  nmos 0.15 3    1

@@ -6,13 +6,13 @@
 * gates the main PMOS switch, which turns on 2T/10 before in_n falls. Both PMOS switches share
 * one starving device, so the pull-up current is Ip whichever of them conducts.
 .subckt nsd_stage in_n in_p out vbp vbn en_p en_n vdd vss
-XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 11-unit diode, Ip = 14/11 ictl
+XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 10-unit diode, Ip = 14/10 ictl
 XMPE se en_p sp vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ enable
 XMPW out in_p se vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ main switch, wide enough that the nodes reach the rails at ss, 1.08 V, code 63
 XMPA out in_n se vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ second switch, same size, so no state of the ring is static
 XMNW out in_n ne vss sg13_lv_nmos w=3u l=0.13u ng=1    $ In stays starving-limited at ss, 1.08 V, code 63
 XMNE ne en_n sn vss sg13_lv_nmos w=4u l=0.13u ng=1     $ enable
-XMNS sn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8      $ 8 units against the 4-unit vbn diode, In = 16/11 ictl, Ip/In = 0.875
+XMNS sn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8      $ 8 units against the 4-unit vbn diode, In = 16/10 ictl, Ip/In = 0.875
 .ends nsd_stage
 
 * SNAPSHOT HOLD
@@ -34,8 +34,8 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * BIAS
 * the starving devices repeat the diodes' unit (1u/0.5u a finger), so Ip/In is set by counts
 .subckt core_bias vbp vbn vdd vss
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=11u l=0.5u ng=11    $ Vsg 660 mV at code 63, ss, -20 C, 1.08 V, which leaves the DAC 0.42 V
-XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/11 ictl into the NMOS diode
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 units for the drawn core's wiring, Vsg 671 mV at code 63, ss, -20 C, 1.08 V, which leaves the DAC 0.41 V
+XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/10 ictl into the NMOS diode
 XMND vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 
 * SUPPLY COEFFICIENT
