@@ -5,9 +5,10 @@ The plan was reviewed twice before design work, by reading it against the
 specification and working cases by hand. No circuit was simulated in either
 review. Each finding below is kept with its fix and the bench or test that
 now covers it. Findings R1 to R10 come from the first review, S1 to S3 from
-the second, and C1 to C7 from a review of the first transistor cut, which
+the second, C1 to C7 from a review of the first transistor cut, which
 read its netlists and waveforms and tried the revised stage in transistor
-trial decks. A part that is not built yet names the part that will carry the
+trial decks, and E1 to E5 from a review of the first drawn core, which read
+its extraction and ran the whole circuit on it. A part that is not built yet names the part that will carry the
 case, and the case stands in signoff/pending until then.
 
 .. list-table::
@@ -196,3 +197,56 @@ case, and the case stands in signoff/pending until then.
        enlarged (design notes).
      - phase rows at 4 corners x 4 seeds (worst 1.12% at code 0, 0.64% at
        code 63 and 0.99% trimmed on the schematic, whole signoff run).
+   * - E1
+     - The whole-circuit benches carried 2 fF of estimated wiring a ring
+       node, while the first drawn core carried 21.1 to 21.9 fF. On that
+       extraction code 63 reached 396.65 MHz at tt with 576.7 uW and
+       315.2 MHz at ss_cold, so trimmed frequency missed by 21.2% and power
+       by 15%.
+     - high
+     - A node budget of 35 fF extracted and the core redrawn for it (ring
+       band on Metal5, ring drains strapped over their devices), 13.4 to
+       14.1 fF of wiring a node. Every bench of signoff/kamphase.toml
+       simulates the core's C-only extraction, and the estimated netlist was
+       removed.
+     - trim bench on the extraction at 4 corners x 4 samples (trimmed
+       frequency, power, f63_mhz), and the node tables in the design notes.
+   * - E2
+     - The devices load each ring node with about 29 fF, not 25, so a
+       10 fF wiring share leaves code 63 at ss_cold at 392 to 402 MHz with
+       no margin for mismatch.
+     - high
+     - The wiring stays above 6 fF, so the bias diode went from 11 to 10
+       units (Ip = 14/10 ictl, Ip/In still 0.875). Its Vsg at ss_cold,
+       1.08 V, code 63 is 671 mV, which leaves the DAC units 0.41 V. The
+       buffer input is unchanged.
+     - trim bench at ss_cold, f63_mhz of every sample, and the DAC rows at
+       every corner.
+   * - E3
+     - Charge stored on sp and sn lands on the ring node, and the head
+       start grows with their share of the node (0.29 at a 35 fF node with
+       7 fF on each).
+     - high
+     - Starving devices beside their own switches. sp carries 6.3 fF and sn
+       4.9 fF of wiring, above the 3 fF aimed for, because a narrower tile
+       puts the fourteen PMOS fingers in two rows. The head start stays
+       within about 3% of vdd of the schematic's.
+     - core bench headstart_pct at every corner, ring_low, ring_high and
+       modes_wrong_starts, all on the extraction.
+   * - E4
+     - Equal node totals still spaced the first drawn core's phases 0.60 to
+       0.64% of T off without mismatch, from unequal coupling between ring
+       nodes that switch against each other.
+     - medium
+     - Band tracks in the order n0, n2, n4, n1, n3 at a 2.0 um pitch, so
+       that track neighbours switch in the same direction. The core's phase
+       rows were tightened to 0.5% of T.
+     - core_phase_spacing in signoff/core.toml and core_phase in
+       signoff/kamphase.toml, both on the extraction.
+   * - E5
+     - The DAC bench sank into the core's bias cell alone, so ictl lacked
+       the five starving PMOS gates that hang on it in the circuit.
+     - medium
+     - The bench hangs the five starving PMOS on ictl as kit devices, their
+       drains at vdd as while en is low.
+     - dac_settled at every corner with that load.

@@ -106,8 +106,9 @@ ff. The gain stays under the +25% aimed for at tt because of the fight below.
   too little room for the extraction's wire capacitance. The PMOS diode went
   to 10 units and the NMOS diode branch to 0.8 ictl into 4 units, which also
   cut that branch from 1.33 ictl to 0.8 ictl. After the supply coefficient
-  below, which adds its own current to ictl, the PMOS diode has 11 units, so
-  Ip = 14/11 ictl and In = 16/11 ictl.
+  below, which adds its own current to ictl, the PMOS diode had 11 units, so
+  Ip = 14/11 ictl and In = 16/11 ictl. The drawn core's wiring later took
+  it to 10 units (Ip = 14/10 ictl and In = 16/10 ictl, see the drawn core).
 - **Supply pushing at ff_cold.** The whole signoff run on the schematic (four
   corners, mismatch) gave -9.6% at 1.32 V and +7.7% at 1.08 V at ff_cold, and
   -7.6% at 1.32 V at tt. At a fixed current the ring slows as 1/vdd where its
@@ -158,17 +159,40 @@ sizes (11-unit diode, 14 and 8 starving units).
    code 63 at every corner (392.7 MHz at tt, 384.8 at ff_cold, 325.9 at
    ss_hot and 317.0 at ss_cold, trim bench, no mismatch), with 564 uW at tt.
 
-With the present sizes (11-unit diode and the supply sink) the same
-floorplan gives 396.6 MHz and 577 uW at code 63 at tt. The whole-circuit
-benches therefore still simulate the core's schematic with 2 fF of estimated
-wiring a ring node, from a copy that spice/prelayout_gen.py writes (LVS
-refuses ideal capacitors in spice/core.spice), and the drawn core's use in
-them stands in signoff/pending. Note that the estimate is a tenth of what
-this floorplan draws. About 8 fF of
-wiring per ring node would bring ss_cold back to 400 MHz at code 63 at the
-present current. More mirror gain alone was not expected to serve, because
-the extracted core already drew 564 uW at 393 MHz at tt against the 500 uW
-of the power row, and more gain only lowers the diodes' share.
+With the 11-unit diode and the supply sink the same floorplan gave 396.6 MHz
+and 577 uW at code 63 at tt. Until the redraw below, the whole-circuit
+benches simulated the core's schematic with 2 fF of estimated wiring a ring
+node, a tenth of what this floorplan draws. The estimated netlist and its
+generator were then removed, and every bench of signoff/kamphase.toml now
+simulates the core's C-only extraction.
+
+The node table of floorplan 3, in fF (`signoff extract` of that layout,
+layout/node_table.py):
+
+| node | vss | vdd | n0 | n1 | n2 | n3 | n4 | se | ne | sp | sn | buffer | rest | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| n0 | 6.92 | 2.63 | 0.00 | 2.24 | 1.23 | 0.74 | 0.45 | 2.13 | 1.10 | 0.32 | 0.16 | 2.52 | 1.31 | 21.75 |
+| n1 | 4.76 | 2.78 | 2.24 | 0.00 | 2.25 | 1.16 | 0.68 | 2.13 | 1.10 | 0.32 | 0.16 | 2.52 | 1.44 | 21.53 |
+| n2 | 4.48 | 2.81 | 1.23 | 2.25 | 0.00 | 2.18 | 1.04 | 2.13 | 1.10 | 0.32 | 0.16 | 2.53 | 1.67 | 21.88 |
+| n3 | 4.64 | 2.77 | 0.74 | 1.16 | 2.18 | 0.00 | 2.19 | 2.13 | 1.10 | 0.32 | 0.16 | 2.52 | 1.49 | 21.40 |
+| n4 | 6.02 | 2.79 | 0.45 | 0.68 | 1.04 | 2.19 | 0.00 | 2.13 | 1.10 | 0.32 | 0.16 | 2.52 | 1.73 | 21.12 |
+
+Its stage nodes carried 7.12 to 7.15 fF (sp), 4.01 fF (se), 3.17 fF (ne) and
+5.48 to 5.49 fF (sn).
+
+### Device load
+
+The 29 fF of device load a ring node in the node budget is the plan's sum of
+the switch drains, the gates of stages j+1 and j+3, the buffer input and the
+snapshot hold. What the ring sees was measured by adding grounded
+capacitors to every ring node of the schematic core in the phase row's deck
+(tt, 37 uA, 11-unit diode): 534.66 MHz with none, 357.42 MHz with 10 fF and
+269.94 MHz with 20 fF. The period grows linearly with the added capacitance
+and extrapolates to zero at 20.2 to 20.9 fF, so the devices act as about
+20 fF of grounded load. The same deck on the extraction of floorplan 3 ran
+at 305.45 MHz, as if each node carried 15.2 fF of grounded wiring against
+the 21.1 to 21.9 fF that the node table sums, because part of that wiring
+couples to ring nodes that switch in the same direction.
 
 ### Floorplans 4 to 8
 
@@ -259,15 +283,17 @@ the worst ring node.
 
 At ss_cold the frequency rises only 3.9% from code 53 to code 63 for 9.9%
 more current, about as the 0.4th power of the current, so a gain step buys
-less than its current. Scaled that way from the worst sample, a diode of 10
-fingers (gain 14/10, 10% more starving current) gives about 424 MHz at code
-63, 6% over 400 MHz with no room left, and one of 9 fingers (14/9, 22%)
-about 442 MHz, 10% over. XMPM, XMPS, XMNS and XMND stay as they are, so
-Ip/In stays 0.875. The diode then carries 10 or 22% more current a finger,
-so its Vsg at ss_cold, 1.08 V, code 63 (660 mV now) must be rechecked
-against the headroom row. XMPD stays at 11 fingers here, because the change
-also moves every whole-circuit row on the schematic, and the headroom of a
-9-finger diode has not been run yet.
+less than its current. The diode went to 10 fingers (gain 14/10, 10% more
+starving current), with XMPM, XMPS, XMNS and XMND as they were, so Ip/In
+stays 0.875. On the extraction of floorplan 7 code 63 at ss_cold then gives
+431.25 MHz without mismatch and 427.0 to 434.1 MHz over the four mismatch
+seeds, 6.8% over 400 MHz at worst (`signoff sim` of the trim bench at
+ss_cold, copy of the configuration with the core's layout key). The DAC
+bench at ss_cold, 1.08 V (schematic, no mismatch) puts ictl at 0.409 V at
+code 63, so the diode's Vsg is 671 mV against 660 mV with 11 fingers. That
+is over the 650 mV of the plan's headroom budget, but the DAC units keep
+0.41 V against the 0.35 V that the budget protects, and their code 63
+current falls by 0.12%. A 9-finger diode was not run.
 
 ### Failures met in the redraw
 
