@@ -21,17 +21,17 @@ all: netlists
 # GENERATED NETLISTS
 netlists:
 	$(PYTHON) spice/dac_gen.py spice
-	$(PYTHON) spice/prelayout_gen.py spice
 
 check-netlists:
-	@tmp=$$(mktemp -d) && $(PYTHON) spice/dac_gen.py $$tmp && $(PYTHON) spice/prelayout_gen.py $$tmp && \
-	  for cell in bias dac core_prelayout; do \
+	@tmp=$$(mktemp -d) && $(PYTHON) spice/dac_gen.py $$tmp && \
+	  for cell in bias dac; do \
 	    cmp -s $$tmp/$$cell.spice spice/$$cell.spice || { echo "spice/$$cell.spice differs from its generator's output, run make netlists"; exit 1; }; \
-	  done && rm -r $$tmp && echo "generated netlists match spice/dac_gen.py and spice/prelayout_gen.py"
+	  done && rm -r $$tmp && echo "generated netlists match spice/dac_gen.py"
 
 # TYPICAL RUN
-typ:
-	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at code=$(TRIM) --at vdd=$(VDD) --at temp=$(T)
+# every whole-circuit bench simulates the drawn core's extraction, so the GDS comes first
+typ: layout-gds
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at code=$(TRIM) --at vdd=$(VDD) --at temp=$(T) --out build/typ
 
 # SIGN-OFF
 signoff:
@@ -74,6 +74,7 @@ layout-gds:
 layout: layout-gds
 	$(MAKE) --no-print-directory rules
 	$(SIGNOFF) run signoff/core.toml
+	$(SIGNOFF) sim $(CONFIG) typ --corner tt --at code=$(TRIM) --out build/layout/typ
 
 layout-png: layout-gds
 	$(KLAYOUT) -zz -r layout/core_png.py -rd gds=$(LAYOUT_GDS) -rd png=doc/core_layout.png
@@ -87,7 +88,9 @@ rules:
 # CORNER SWEEP
 # runs outside CI in about an hour of CPU, one simulation at a time
 # CASES runs some of them (see benches/corners.py --list)
-corners:
+# the plain decks include the core's extraction, which signoff extract writes
+corners: layout-gds
+	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) benches/corners.py $(CASES)
 
 # TEST LOGIC FLOW
@@ -98,7 +101,7 @@ flow:
 # simulates the model and trim benches at every corner (about 30 CPU minutes, JOBS at a time),
 # then plays the tester's code search on the model and the test logic
 JOBS ?= 4
-trimtest:
+trimtest: layout-gds
 	$(PYTHON) benches/trimtest.py --jobs $(JOBS)
 
 # DATASHEET CURVES

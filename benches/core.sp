@@ -8,6 +8,11 @@
 
 .param icore=37u
 
+* The plain ring carries the extracted core's mean ring-node wiring, so the skew gain compares
+* equal loads. The figure is the mean total of n0 to n4 in the node table of the extracted core
+* (layout/node_table.py), and must follow the drawn core.
+.param cwire=21.5f
+
 * CONTROL CURRENT
 * the same mirror sinks the current of the plain ring's and the replicas' diodes
 Iset vref nset {icore}
@@ -32,11 +37,11 @@ XQ1 m1 vdd enbp vdd 0 snap_hold
 XQ2 m2 en 0 vdd 0 snap_hold
 XQ3 m3 vdd enbp vdd 0 snap_hold
 XQ4 m4 en 0 vdd 0 snap_hold
-Cm0 m0 0 2f
-Cm1 m1 0 2f
-Cm2 m2 0 2f
-Cm3 m3 0 2f
-Cm4 m4 0 2f
+Cm0 m0 0 {cwire}
+Cm1 m1 0 {cwire}
+Cm2 m2 0 {cwire}
+Cm3 m3 0 {cwire}
+Cm4 m4 0 {cwire}
 XR0 m0 pp0 vdd 0 phase_buffer
 XR1 m1 pp1 vdd 0 phase_buffer
 XR2 m2 pp2 vdd 0 phase_buffer
@@ -70,7 +75,7 @@ Vdown down 0 {vsup/2}
 foreach supply 1.08 1.2 1.32
   alterparam vsup = $supply
   reset
-  tran 10p 20n
+  tran 10p 23n
   wrdata core_$supply v(xcore.n0) v(xcore.n1) v(xcore.n2) v(xcore.n3) v(xcore.n4) v(m0) v(m1) v(m2) v(m3) v(m4) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) i(vup) i(vdown)
 end
 .endc

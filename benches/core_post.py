@@ -13,6 +13,7 @@ PHASES = [f"ph{k}" for k in range(5)]
 NAMES = RING + PLAIN + PHASES + ["pull_up", "pull_down"]
 SUPPLIES = {"low": 1.08, "nominal": 1.2, "high": 1.32}
 PERIODS = 4
+PLAIN_PERIODS = 2               # its period settles within 0.02% after the first, so the deck stops sooner
 FIGHT_LEVEL = 0.9               # node j-1 falling through 90% of vdd
 HEADSTART_LEVEL = 0.5
 
@@ -35,7 +36,7 @@ def supply_figures(time, vectors, vsup):
 
     return {
         "freq": frequency(ring_edges, PERIODS),
-        "plain_freq": frequency(plain_edges, PERIODS),
+        "plain_freq": frequency(plain_edges, PLAIN_PERIODS),
         "ratio": pull_up / pull_down,
         "low": low,
         "high": high,

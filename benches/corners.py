@@ -31,7 +31,8 @@ RUN_COST = {"trim": 210, "dac": 35, "core": 95}
 SLOW_COLD_HIGH = ("ss", 1.32, -20)
 FAST_HOT_LOW = ("ff", 1.08, 85)
 MISMATCH_SAMPLES = 2
-CELLS = ["bias", "dac", "core_prelayout"]   # the core with its ring wire estimates, as in signoff/kamphase.toml
+# the drawn core as its C-only extraction, as in signoff/kamphase.toml, which make corners writes
+CELLS = ["spice/bias.spice", "spice/dac.spice", "build/extracted/core.spice"]
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 MODELS = "ihp-sg13g2/libs.tech/ngspice/models"
 OSDI = "ihp-sg13g2/libs.tech/ngspice/osdi"
@@ -226,7 +227,10 @@ def plain_deck(case):
              f".option seed=1 {options}",
              f".temp {case.temp:g}",
              f".param vdd={case.vdd:g}"]
-    lines += [f".include {ROOT / 'spice' / cell}.spice" for cell in CELLS]
+    for cell in CELLS:
+        if not (ROOT / cell).is_file():
+            raise CornerError(f"{cell} is missing, run make corners")
+        lines.append(f".include {ROOT / cell}")
     lines.append(f".include {Path(pdk) / STANDARD_CELLS}")
     return "\n".join(lines + body) + "\n"
 
@@ -295,10 +299,11 @@ def report(cases, results):
     lines = [
         "# Corner sweep",
         "",
-        "Figures are from the schematic, made by `make corners` outside CI. Each case runs one "
-        "ngspice at a time. The points that `signoff run` already holds in CI (tt, ss_hot, ss_cold "
-        "and ff_cold) are not run again. A row that the specification gives at typical alone is "
-        "judged only at tt, 1.2 V, 27 C, and stretch rows are left out.",
+        "Figures are from the schematics of the bias and the DAC with the C-only extraction of the "
+        "drawn core, made by `make corners` outside CI. Each case runs one ngspice at a time. The "
+        "points that `signoff run` already holds in CI (tt, ss_hot, ss_cold and ff_cold) are not run "
+        "again. A row that the specification gives at typical alone is judged only at tt, 1.2 V, "
+        "27 C, and stretch rows are left out.",
         "",
         "| Case | Purpose | Run by | Command | Figures | Result | CPU s |",
         "|---|---|---|---|---|---|---|",

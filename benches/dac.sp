@@ -1,4 +1,4 @@
-* kamphase DAC bench: bias and dac sinking from the core's diode, codes 0 to 63
+* kamphase DAC bench: bias and dac sinking from the core's diode and starving gates, codes 0 to 63
 
 * the core's bias cell, from the schematic also when the core itself is simulated as its extraction
 .include spice/core.spice
@@ -33,9 +33,16 @@ Xtb5 trim5 tp5 vdd 0 sg13g2_inv_1
 Xbias iref vrefn vdd 0 bias
 Xdac vrefn ictl_dac trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 dac
 Vsense ictl ictl_dac 0
-* The core's bias cell carries every DC path of ictl, since the stages only hang their
-* starving gates on it, and its operating point solves in two thirds of the whole core's time.
+* The core's bias cell carries every DC path of ictl. The five starving PMOS of the stages
+* (XMPS in spice/core.spice) hang their gates on it, with their drains at vdd as while en is low.
+* The whole core held by en low in their place gave the same settle_lsb within 1% in more than
+* twice the time.
 Xdiodes ictl vbn vdd 0 core_bias
+XMPS0 vdd ictl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14
+XMPS1 vdd ictl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14
+XMPS2 vdd ictl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14
+XMPS3 vdd ictl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14
+XMPS4 vdd ictl vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14
 
 * WIRES BETWEEN BLOCKS
 Cvrefn vrefn 0 8f

@@ -27,7 +27,9 @@ TEMPERATURE_LIMITS = (-20, 85)
 
 # TRANSIENT
 # A 10 ps step limit reads 0.08% slow against 2 ps at tt, code 26, and takes half the time of 5 ps.
-STEP = "10p"
+# 20 ps moved frequency by at most 0.03% from 10 ps and phase error by 0.008% of T (trim bench,
+# extracted core, tt and ff_cold, codes 0, 57 and 63), in three quarters of the time.
+STEP = "20p"
 OUTPUT_FROM = 0.4e-9
 ENABLE_AT = 2e-9                # default ten of the bench netlist
 BIAS_WINDOW = (0.5e-9, 1.8e-9)
@@ -278,12 +280,6 @@ def search(simulate, runs):
             # 400 MHz lies within half a code of a run made already, which is then the nearest
             return
         code = int(np.clip(round(guess), *span))
-        if code in runs:
-            # a guess within half a code of a run already made: take its neighbour toward 400 MHz
-            step = 1 if runs[code].frequency < TARGET_HZ else -1
-            code += step
-            if code in runs or not LOWEST <= code <= HIGHEST:
-                return
         if simulate(code, expected=expected(code)) is None:
             return
 

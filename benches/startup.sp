@@ -10,7 +10,7 @@
 foreach code 0 63
   alterparam code = $code
   reset
-  tran 10p 42n
+  tran 20p 42n
   wrdata startup_code$code v(en) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4)
 end
 .endc

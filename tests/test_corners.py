@@ -115,12 +115,16 @@ def test_plan_skips_ci_points_and_keeps_mismatch():
         ("ff", 1.08, 85), ("ff", 1.08, 85), ("ss", 1.32, -20), ("ss", 1.32, -20)]
 
 
-def test_plain_deck_header(monkeypatch):
+def test_plain_deck_header(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     if not (Path("/opt/pdk") / corners.MODELS).is_dir():
         pytest.skip("the kit's models are not installed here")
+    extraction = tmp_path / "core.spice"
+    extraction.write_text(".subckt core ictl en ph0 ph1 ph2 ph3 ph4 vdd vss\n.ends\n")
+    monkeypatch.setattr(corners, "CELLS", ["spice/bias.spice", "spice/dac.spice", str(extraction)])
     case = {case.name: case for case in corners.plan()}["dac_slow_mos_fast_passives"]
     deck = corners.plain_deck(case).splitlines()
+    assert f".include {extraction}" in deck
     assert deck[0].startswith("* ")
     assert any(line.endswith("cornerMOSlv.lib mos_ss") for line in deck)
     assert any(line.endswith("cornerRES.lib res_bcs") for line in deck)
@@ -141,6 +145,16 @@ def test_bench_without_post_has_none():
 def test_unknown_bench_fails():
     with pytest.raises(CornerError, match="no bench named nobench"):
         corners.bench_post("nobench")
+
+
+def test_plain_deck_without_extraction_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    if not (Path("/opt/pdk") / corners.MODELS).is_dir():
+        pytest.skip("the kit's models are not installed here")
+    monkeypatch.setattr(corners, "CELLS", ["spice/bias.spice", "spice/dac.spice", str(tmp_path / "core.spice")])
+    case = {case.name: case for case in corners.plan()}["core_slow_mos_fast_passives"]
+    with pytest.raises(CornerError, match="core.spice is missing"):
+        corners.plain_deck(case)
 
 
 def test_plain_deck_without_kit_fails(monkeypatch, tmp_path):

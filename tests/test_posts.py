@@ -134,9 +134,10 @@ def test_startup_garbled_file_fails(tmp_path):
 
 # CORE BENCH
 
-def core_waves(folder, vsup, skewed_hz, plain_hz, pull_up, pull_down, phase_shift=0.0, low_level=0.0):
+def core_waves(folder, vsup, skewed_hz, plain_hz, pull_up, pull_down, phase_shift=0.0, low_level=0.0,
+               length=None):
     """One supply's file: a right skewed ring, a plain ring, the phases and the replica currents."""
-    time = np.arange(0, 12 / min(skewed_hz, plain_hz), STEP)
+    time = np.arange(0, length or 12 / min(skewed_hz, plain_hz), STEP)
     period, plain_period = 1 / skewed_hz, 1 / plain_hz
     ring = [clock(time, period / 4 + ARRIVAL.index(k) / 5 * period, period, low_level, vsup) for k in range(5)]
     plain = [clock(time, plain_period / 4 + ARRIVAL.index(k) / 5 * plain_period, plain_period, 0, vsup)
@@ -183,6 +184,22 @@ def test_core_worst_supply_either_end(tmp_path, where):
     results = core_case(tmp_path, **{where: {"phase_shift": 0.02, "low_level": 0.12}})
     assert results["phase_error_pct"] == pytest.approx(2, abs=0.1)
     assert results["ring_low_max_pct"] == pytest.approx(0.12 / {"low": 1.08, "high": 1.32}[where] * 100, abs=0.01)
+
+
+@pytest.mark.parametrize("length, fails", [(11.5e-9, False), (11.0e-9, True)])
+def test_core_plain_ring_read_over_two_periods(tmp_path, length, fails):
+    # 400 MHz ends its fifth rising edge at 10.625 ns, and the plain ring at 200 MHz its third at 11.25 ns
+    for vsup in (1.08, 1.2, 1.32):
+        core_waves(tmp_path, vsup=vsup, skewed_hz=400e6, plain_hz=200e6, pull_up=8.75e-6, pull_down=-10e-6,
+                   length=length)
+    if fails:
+        with pytest.raises(MeasureError):
+            core_post.figures(tmp_path, 1.2)
+        return
+    results = core_post.figures(tmp_path, 1.2)
+    assert results["freq_mhz"] == pytest.approx(400, rel=1e-3)
+    assert results["plain_freq_mhz"] == pytest.approx(200, rel=1e-3)
+    assert results["skew_gain_pct"] == pytest.approx(100, abs=0.2)
 
 
 def test_core_reversed_replica_current_fails(tmp_path):

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,3 +131,83 @@ def test_search_without_ends_finds_nearest_code(hz_per_unit, bow):
 def test_search_without_ends_out_of_range_ends_at_a_limit(hz_per_unit, end):
     best, _, _ = ring.trim(FakeSimulator(hz_per_unit), 1.2, ends=False)
     assert best.code == end
+
+
+def noisy_curve(seed, hz_per_unit, power):
+    # a power law with up to 1.5% of noise a code, so neighbouring codes may run backwards
+    rng = np.random.default_rng(seed)
+    wobble = 1 + rng.uniform(-0.015, 0.015, 64)
+    return {code: hz_per_unit * 48 * ((48 + code) / 48) ** power * wobble[code] for code in range(64)}
+
+
+def run_at(code, frequency):
+    return ring.Run(name=f"code{code}", code=code, frequency=frequency, phase_error=0.0, swing_min=100.0,
+                    ring_low_max=5.0, ring_high_min=95.0, power=300.0, power_bias=80.0)
+
+
+def runs_in_order(pairs, reverse):
+    return {code: run_at(code, frequency) for code, frequency in sorted(pairs, reverse=reverse)}
+
+
+def refuse(code, expected=None):
+    raise AssertionError(f"code {code} simulated")
+
+
+@pytest.mark.parametrize("seed", range(40))
+@pytest.mark.parametrize("start", [(0, 63), (63, 0), (ring.START_CODE,), (5,), (60,)])
+def test_search_never_asks_for_a_code_already_run(seed, start):
+    # every guess lies inside the span between the nearest bracketing codes, or at an unrun range
+    # end, so the search has no need to step off a code that it ran already
+    hz_per_unit = [400e6 / 40, 400e6 / 69, 400e6 / 80, 400e6 / 120][seed % 4]
+    curve = noisy_curve(seed, hz_per_unit, [1.0, 0.74, 0.62][seed % 3])
+    runs = {code: run_at(code, curve[code]) for code in start}
+    asked = []
+
+    def simulate(code, expected=None):
+        assert ring.LOWEST <= code <= ring.HIGHEST
+        assert code not in runs, f"code {code} asked for again after {sorted(runs)}"
+        asked.append(code)
+        runs[code] = run_at(code, curve[code])
+        return runs[code]
+
+    try:
+        ring.search(simulate, runs)
+    except ring.BenchError:
+        # two noisy neighbours that run backwards stop the search, which the bench reports
+        return
+    assert len(asked) == len(set(asked))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_search_with_inverted_bracket_runs_nothing(reverse):
+    # code 20 above 400 MHz and code 21 below it: the bracket is read as closed
+    runs = runs_in_order([(20, 410e6), (21, 395e6)], reverse)
+    ring.search(refuse, runs)
+    assert sorted(runs) == [20, 21]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_search_interpolates_inside_the_bracket(reverse):
+    # 400 MHz lies a third of the way from code 10 to code 40 in log f against log (48 + code)
+    target_units = 58 * (88 / 58) ** (1 / 3)
+    runs = runs_in_order([(10, 400e6 * 58 / target_units), (40, 400e6 * 88 / target_units)], reverse)
+    asked = []
+
+    def simulate(code, expected=None):
+        asked.append((code, expected))
+        runs[code] = run_at(code, 400e6 * (48 + code) / target_units)
+        return runs[code]
+
+    ring.search(simulate, runs)
+    code, expected = asked[0]
+    assert code == round(target_units - 48) == 19
+    assert expected == pytest.approx(400e6 * (48 + code) / target_units, rel=1e-9)
+    assert [code for code, _ in asked] == [19]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+@pytest.mark.parametrize("pairs", [[(10, 300e6), (40, 250e6)], [(10, 500e6), (40, 450e6)],
+                                   [(10, 300e6), (40, 300e6)]])
+def test_search_on_a_curve_that_does_not_rise_fails(pairs, reverse):
+    with pytest.raises(ring.BenchError, match="frequency falls with code"):
+        ring.search(refuse, runs_in_order(pairs, reverse))

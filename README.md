@@ -34,9 +34,11 @@ system simulation.
 
 The datasheet (doc/datasheet.md) gives the pins, every figure with the run
 that made it, the code-to-frequency curves, the tester procedure and the
-drawn core. The whole-circuit figures there come from the schematic with
-estimated wire loads. On the drawn core's extraction the trim range does
-not reach 400 MHz yet, which signoff/pending lists (core_extracted).
+drawn core. Every whole-circuit bench of signoff/kamphase.toml simulates
+the drawn core's C-only extraction, while the whole-circuit figures of the
+datasheet still come from the schematic with estimated wire loads. On the
+present drawn core the trim range does not reach 400 MHz, which
+signoff/pending lists (core_extracted).
 
 ## Frequency test
 
@@ -60,8 +62,9 @@ that the logic bench reads. Dropping test clears the block at once.
 
 ## Use
 
-The main job runs the whole oscillator at typical and prints frequency,
-phase spacing and supply current:
+The main job runs the whole oscillator at typical on the drawn core's
+extraction and prints frequency, phase spacing and supply current
+(build/typ holds the run):
 
     make typ TRIM=37 VDD=1.2 T=27
 
@@ -70,14 +73,20 @@ The drawn core is built and signed off alone by
     make layout
 
 which writes build/layout/core.gds from layout/core.tcl with Magic, checks
-LU.b and the wide-metal spacing rules with our own script (`make rules`) and
+LU.b and the wide-metal spacing rules with our own script (`make rules`),
 runs `signoff run signoff/core.toml` (DRC, LVS, the extracted core's phase
-and swing rows, the two layout faults). `make layout-png` redraws
-doc/core_layout.png.
+and swing rows, the two layout faults) and ends with the typical run of the
+whole circuit on the extraction at code TRIM, which prints frequency, phase
+spacing and supply current (build/layout/typ). `make layout-png` redraws
+doc/core_layout.png. `make typ`, `make corners` and `make trimtest` also
+build the GDS first, since every whole-circuit bench simulates its
+extraction.
 
 `make corners` sweeps process, supply and temperature with fixed-seed
 mismatch and runs the crossings outside CI, about an hour of CPU, and
 writes build/corners/corners.md (doc/corners.md holds the recorded run).
+Its plain decks include the core's extraction, which the target writes
+first with `signoff extract`.
 
     make trimtest
 
@@ -149,7 +158,6 @@ signoff/pending, and CI accepts it.
 | Path | Contents |
 |---|---|
 | spice/core.spice | bias diodes and supply sink, ring, snapshot hold, phase buffers |
-| spice/core_prelayout.spice | the core with 2 fF ring wire estimates, which the whole-circuit benches simulate, written by spice/prelayout_gen.py |
 | spice/bias.spice, spice/dac.spice | reference mirror and DAC, written by spice/dac_gen.py |
 | spice/kamphase.spice | analog top with wire loads between blocks and the test-tap dummies |
 | rtl/kamphase_test.sv | the test block |

@@ -1,8 +1,8 @@
 # Corner sweep
 
 The run recorded here was made on 2026-12-25 by `make corners` (benches/corners.py), in four
-groups of cases at a time, on the schematic of the whole circuit with the core's estimated ring
-wiring (spice/core_prelayout.spice), not on the drawn core's extraction. Every case passed. Two
+groups of cases at a time, on the schematic of the whole circuit with 2 fF of estimated wiring on
+each ring node, not on the drawn core's extraction. Every case passed. Two
 trim cases first failed in the script, not in the circuit: `signoff sim` exits 1 when it calls the
 power row missed (502 and 556 uW at 1.32 V, 85 C), and that row holds at 1.2 V, 27 C alone. The two
 core crossings first failed because the plain deck did not run the bench's post script. Both were

@@ -159,16 +159,34 @@ extracted, with the 14/10 mirror sizes of the time.
 
 With the present sizes (11-unit diode and the supply sink) the same
 floorplan gives 396.6 MHz and 577 uW at code 63 at tt. The whole-circuit
-benches therefore still simulate the core's schematic with 2 fF of estimated
-wiring a ring node, from a copy that spice/prelayout_gen.py writes (LVS
-refuses ideal capacitors in spice/core.spice), and the drawn core's use in
-them stands in signoff/pending. Note that the estimate is a tenth of what
-this floorplan draws. About 8 fF of
-wiring per ring node would bring ss_cold back to 400 MHz at code 63 at the
-present current. A shorter tile row is the first thing to try. More mirror
-gain alone is unlikely to serve, because the extracted core already drew
-564 uW at 393 MHz at tt against the 500 uW of the power row, and more gain
-only lowers the diodes' share.
+benches then simulated the core's schematic with 2 fF of estimated wiring a
+ring node, from a generated copy of the core (LVS refuses ideal capacitors
+in spice/core.spice). That estimate was a tenth of what this floorplan
+draws, so the copy was dropped, and every bench of signoff/kamphase.toml now
+simulates the drawn core's C-only extraction through the core's layout key.
+About 8 fF of wiring per ring node would bring ss_cold back to 400 MHz at
+code 63 at the present current. A shorter tile row is the first thing to
+try. More mirror gain alone is unlikely to serve, because the extracted
+core already drew 564 uW at 393 MHz at tt against the 500 uW of the power
+row, and more gain only lowers the diodes' share.
+
+The core bench's plain ring now carries the extracted core's mean ring-node
+wiring (a single parameter in benches/core.sp, from the node table), so the
+skew gain compares equal loads. With the present drawn core's 21.5 fF the
+plain ring ran at 168 MHz at ss_cold, 1.08 V (core bench, extracted core,
+no mismatch), and the 20 ns deck held four of its rising edges, one fewer
+than its four measured periods need. Its period settles within 0.02% after
+the first, so the bench reads it over its last two periods, and the deck
+runs for 23 ns, which holds the fifth rising edge of the skewed ring at
+ss_cold, 1.08 V (21.4 ns).
+
+The modes bench counted six wrong starts at ss_cold, code 63, in the first
+whole run of signoff/kamphase.toml on the extraction. Its snapshot start
+was planned at 400 MHz while that ring ran at 315 MHz, so the run ended
+with one n0 rise after 10 ns, and the other starts ran for the same planned
+length. The planning frequencies are now 160 and 280 MHz, about a fifth
+under the slowest corner of the extraction (199 and 315 MHz at ss_cold,
+codes 0 and 63). A rerun of the modes bench at ss_cold gave no wrong start.
 
 ## DAC and bias
 
@@ -187,6 +205,14 @@ only lowers the diodes' share.
   1u/8u and 2u/4u shapes of the same area gave 1.5 to 1.8% and 2.0 to 3.2%.
   With ictl at 0.43 V at ss, -20 C, 1.08 V, code 63 gives 0.68% less current
   than at 0.6 V, and the series switch drops 13 mV there.
+- **The DAC bench lost the stages' gate load.** Sinking into the core's bias
+  cell alone left ictl without the five starving PMOS gates (70 um of 0.5 um
+  gate) that hang on it in the circuit. The bench now carries those five
+  devices as kit devices beside the bias cell, with their drains at vdd as
+  while en is low. At tt (signoff sim, extracted core, no mismatch)
+  settle_lsb moved from 1.07e-7 to 1.83e-7 LSB and the run from 18.7 to
+  20.5 CPU s, with the same currents. The whole core held by en low in their
+  place gave 1.84e-7 LSB in 44.6 CPU s, so the devices alone were kept.
 
 ## Model and test logic
 
@@ -309,3 +335,53 @@ The DAC bench's mismatch draws changed with its netlist, which no longer
 holds the ring's devices, while its nominal currents stayed the same. The
 smallest step under mismatch moved from 0.84 to 0.81 LSB.
 
+### On the extraction
+
+Every bench of signoff/kamphase.toml now simulates the present drawn core's
+C-only extraction. CPU seconds (user and system) of single benches at tt,
+nominal, one run alone (`signoff sim signoff/kamphase.toml BENCH --corner
+tt --samples 0 -j 1`), against the same bench with `--schematic`, whose core
+carries no wiring at all and so runs faster (686 against 397 MHz at code
+63):
+
+| Bench at tt | Extracted core | Schematic core |
+|---|---|---|
+| trim | 77 (2 transients, the search ends at code 63) | 94 (4 transients) |
+| pushing | 129 | 128 |
+| drift | 122 | 120 |
+| startup | 130 | 108 |
+| typ | 35 | 32 |
+| dac, on the bias cell alone | 19 | 19 |
+| dac, with the five starving gates | 20 | 18 |
+| core, 20 ns deck | 125 | 100 |
+| core, 23 ns deck | 131 | |
+| modes | 584 | 371 |
+| model | 540 | 267 |
+
+The model figure on the extraction includes about 25 s for a DAC table
+made on the whole core held by en low. A whole-circuit transient costs
+about 15% more a simulated nanosecond on the extraction (trim bench at
+10 ps), and the benches that plan their length in periods (model, modes)
+run longer on the present slow core.
+
+The first whole run of signoff/kamphase.toml on the extraction (four at a
+time, beside other work on the machine) took 51 minutes and 190 CPU
+minutes. By bench, in minutes of run time: modes 46, trim 43, model 38,
+drift 11, startup 11, dac 11, core 11, pushing 10, faults 3, model_steps
+2.8, counter 1.3 and flow 1.0. We then
+
+- raised the step limit of the whole-circuit runs (benches/ring.py) from 10
+  to 20 ps. At tt and ff_cold, codes 0, 57 and 63, this moved the frequency
+  by at most 0.03% and the phase error by 0.008% of T, and the trim bench
+  took 56 instead of 75 CPU s at tt,
+- raised it in the model bench's core table as well, which moved
+  freq_error_pct from 0.206 to 0.211% at tt and took the bench from about
+  515 to 331 CPU s,
+- ran the startup bench at 20 ps, which moved its time by 2 ps and took it
+  from 130 to 97 CPU s.
+
+The core bench stays at 10 ps. At 20 ps it took 116 instead of 131 CPU s
+but moved phase_error_pct by 0.013% of T, and the drawn core's phase error
+is held to 0.5% of T with little to spare. A DAC transient of 2 ns instead
+of 5 saved only 7% of its run and would see less of a slow settle, so it
+stays at 5 ns.
