@@ -385,3 +385,14 @@ but moved phase_error_pct by 0.013% of T, and the drawn core's phase error
 is held to 0.5% of T with little to spare. A DAC transient of 2 ns instead
 of 5 saved only 7% of its run and would see less of a slow settle, so it
 stays at 5 ns.
+
+The next whole run of signoff/kamphase.toml on the extraction, with these
+cuts, the DAC bench's gate load, the 23 ns core deck and the modes bench's
+new planning, took 37 minutes and 138 CPU minutes (four at a time on four
+cores, beside other work on the machine), with the verdict open on
+trimmed_frequency, supply_pushing_low and power alone. By bench, in
+minutes of run time: modes 41, trim 29, model 25, dac 10, core 8.6, drift
+6.7, pushing 6.4, startup 5.9, model_steps 1.7, faults 1.8, counter 1.0 and
+flow 0.9. signoff/core.toml comes on top of this in CI. On the redrawn,
+faster core the model and modes runs shorten with the period, while the
+trim search takes three to five transients instead of two to four.
