@@ -188,6 +188,11 @@ length. The planning frequencies are now 160 and 280 MHz, about a fifth
 under the slowest corner of the extraction (199 and 315 MHz at ss_cold,
 codes 0 and 63). A rerun of the modes bench at ss_cold gave no wrong start.
 
+`make typ` at its default code 11 stopped with four rising edges of ph0 in
+its 22 ns deck, since the present extracted core runs at 252 MHz there
+(tt). The deck now runs for 30 ns, which also covers code 0 at tt. The
+typical run is no CI bench, so this costs CI nothing.
+
 ## DAC and bias
 
 - **Slow operating points in the DAC bench.** Direct Newton never converged
