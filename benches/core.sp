@@ -8,10 +8,11 @@
 
 .param icore=37u
 
-* The plain ring carries the extracted core's mean ring-node wiring, so the skew gain compares
-* equal loads. The figure is the mean total of n0 to n4 in the node table of the extracted core
-* (layout/node_table.py), and must follow the drawn core.
-.param cwire=21.5f
+* The plain ring carries the grounded capacitance that slows the schematic core as much as the
+* drawn core's wiring does (phase row deck at tt, 37 uA), so the skew gain compares equal loads.
+* The node table's 13.7 fF a node counts the coupling between ring nodes as grounded and would
+* favour the skewed ring. The figure must follow the drawn core.
+.param cwire=5.8f
 
 * CONTROL CURRENT
 * the same mirror sinks the current of the plain ring's and the replicas' diodes
