@@ -42,7 +42,7 @@ XMND vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 * A triode sink on vbp draws more with vdd (gate and drain both follow it), so the diode
 * current rises with vdd against the ring's 1/vdd at a fixed current.
 * It acts on ictl, so Ip and In move together and their ratio stays set by counts.
-XMSC vbp vdd vss vss sg13_lv_nmos w=0.15u l=3u ng=1     $ about 5 to 9 uA at 1.2 V over the corners
+XMSC vbp vdd vss vss sg13_lv_nmos w=0.15u l=12u ng=1    $ weak, as the drawn ring itself slows at 1.08 V at ss (pushing bench, extracted)
 .ends core_bias
 
 .subckt core ictl en ph0 ph1 ph2 ph3 ph4 vdd vss

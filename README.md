@@ -35,10 +35,8 @@ system simulation.
 The datasheet (doc/datasheet.md) gives the pins, every figure with the run
 that made it, the code-to-frequency curves, the tester procedure and the
 drawn core. Every whole-circuit bench of signoff/kamphase.toml simulates
-the drawn core's C-only extraction, while the whole-circuit figures of the
-datasheet still come from the schematic with estimated wire loads. On the
-present drawn core the trim range does not reach 400 MHz, which
-signoff/pending lists (core_extracted).
+the drawn core's C-only extraction with the schematics of the bias and the
+DAC, and the datasheet's whole-circuit figures come from that extracted run.
 
 ## Frequency test
 
@@ -81,6 +79,12 @@ spacing and supply current (build/layout/typ). `make layout-png` redraws
 doc/core_layout.png. `make typ`, `make corners` and `make trimtest` also
 build the GDS first, since every whole-circuit bench simulates its
 extraction.
+
+The wiring of each ring node, summed by what it couples to, is read from
+the extraction with
+
+    signoff extract signoff/core.toml core
+    python3 layout/node_table.py build/extracted/core.spice
 
 `make corners` sweeps process, supply and temperature with fixed-seed
 mismatch and runs the crossings outside CI, about an hour of CPU, and
@@ -164,6 +168,7 @@ signoff/pending, and CI accepts it.
 | model/kamphase_model.sv | the real-number model |
 | layout/core.tcl | the drawn core, Magic Tcl on the kit's device generators |
 | layout/rules.py | our own LU.b and wide-metal spacing check |
+| layout/node_table.py | each extracted ring node's wiring summed by what it couples to |
 | flow/ | ORFS configuration, constraints and timing script of the test block, and the reader of its figures |
 | benches/ | ngspice decks, the trim search, the modes bench, the corner sweep and the measurement code |
 | benches/model.py, benches/model_tb.sv | the model bench: tables, the model's code sweep in Icarus and the whole circuit at codes 0, 32 and 63 |
