@@ -119,6 +119,7 @@ ff. The gain stays under the +25% aimed for at tt because of the fight below.
   bench (schematic, one run each) then gave +2.5% and -4.6% at ff_cold, -5.1%
   and +0.9% at ss_cold, and +0.7% and -3.5% at tt. Its current moved the
   trimmed codes down by 10 to 15, which the diode's 11th unit partly returns.
+  On the drawn core's extraction the sink went to 0.15u/12u (drawn core).
 - **Dead starts at ff_cold.** With Ip = 14/16 ictl and the first-cut buffer,
   the modes bench found 12 of 64 starts at the code 0 current at ff_cold
   (00000, 11111 and the rotations of 11100 and 11110) that settled at a DC
@@ -295,6 +296,33 @@ is over the 650 mV of the plan's headroom budget, but the DAC units keep
 0.41 V against the 0.35 V that the budget protects, and their code 63
 current falls by 0.12%. A 9-finger diode was not run.
 
+### Supply sink on the extraction
+
+The first whole run of signoff/kamphase.toml on the extraction (10-unit
+diode, sink of 0.15u/3u) missed supply pushing at ss_cold, -9.05% at
+1.08 V from 400.25 MHz at code 26, with -7.66% at ss_hot. At ss the drawn
+ring slows at 1.08 V by itself, and the sink, which lowers the diode
+current with vdd, adds to that. The pushing bench on the extraction at the
+four corners (`signoff sim signoff/kamphase.toml pushing`, no mismatch)
+gave, for 1.08 V and 1.32 V against 1.2 V:
+
+| Sink length | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 3 um | -2.10, -2.24% | -7.66, +1.54% | -9.05, +2.90% | +1.41, -3.98% |
+| 4 um | -1.43, -3.02% | -7.37, +0.90% | -8.64, +2.17% | +2.44, -5.02% |
+| 6 um | -0.73, -3.88% | -6.95, +0.33% | -8.16, +1.41% | +3.44, -6.07% |
+| 9 um | -0.46, -4.39% | -6.82, +0.03% | -7.81, +0.85% | +4.17, -6.80% |
+| 12 um | -0.20, -4.69% | -6.55, -0.34% | -7.62, +0.57% | +4.60, -7.21% |
+
+The 12 um sink leaves 0.38% of margin at ss_cold, 1.08 V and 0.79% at
+ff_cold, 1.32 V, the most even pair in the set, since a weaker sink takes
+ff_cold past -8% at 1.32 V. It lengthens the core from 72.72 to 80.38 um,
+because the sink lies in the mirror row. With it code 63 at ss_cold gives
+420.5 to 425.5 MHz over the four seeds (trim bench, extracted), 5.1% over
+400 MHz at worst. Both margins are small. Their cause, the ring's own
+slowdown at 1.08 V at ss, would need stronger switches, with more load on
+every ring node and another redraw.
+
 ### Failures met in the redraw
 
 - **Band on Metal5 at a 1.2 um pitch.** Metal5 is thick, so each band
@@ -329,15 +357,24 @@ current falls by 0.12%. A 9-finger diode was not run.
 
 ### Benches on the extraction
 
-The core bench's plain ring now carries the extracted core's mean ring-node
-wiring (a single parameter in benches/core.sp, from the node table), so the
-skew gain compares equal loads. With the present drawn core's 21.5 fF the
-plain ring ran at 168 MHz at ss_cold, 1.08 V (core bench, extracted core,
-no mismatch), and the 20 ns deck held four of its rising edges, one fewer
-than its four measured periods need. Its period settles within 0.02% after
-the first, so the bench reads it over its last two periods, and the deck
-runs for 23 ns, which holds the fifth rising edge of the skewed ring at
-ss_cold, 1.08 V (21.4 ns).
+The core bench's plain ring used to carry 2 fF of estimated wiring a node
+while the skewed ring became the extraction, so the skew gain compared
+unequal loads. With the node table's mean of floorplan 3 (21.5 fF, counted
+as grounded) the plain ring ran at 168 MHz at ss_cold, 1.08 V, and the
+20 ns deck held four of its rising edges, one fewer than its four measured
+periods need. Its period settles within 0.02% after the first, so the bench
+reads it over its last two periods, and the deck runs for 23 ns, which holds
+the fifth rising edge of the skewed ring at ss_cold, 1.08 V (21.4 ns).
+
+The node table counts the coupling between ring nodes as grounded, and much
+of it couples nodes that switch in the same direction, so it would load the
+plain ring more than the wiring slows the skewed one (skew gain 37 to 49%
+with 21.5 fF on floorplan 3). The plain ring now carries 5.8 fF, the
+grounded capacitance that slows the schematic core as much as the drawn
+core's wiring does: the phase row's deck at tt and 37 uA runs at 578.11 MHz
+on the schematic and 448.4 MHz on the extraction of floorplan 7 (10-unit
+diode), and 20.2 fF x (578.11 / 448.4 - 1) = 5.8 fF. This is one parameter
+in benches/core.sp (cwire), and it must follow the drawn core.
 
 The modes bench counted six wrong starts at ss_cold, code 63, in the first
 whole run of signoff/kamphase.toml on the extraction. Its snapshot start
