@@ -10,7 +10,7 @@ CONFIG := signoff/kamphase.toml
 LAYOUT_GDS := build/layout/core.gds
 
 CASES ?=
-TRIM ?= 11
+TRIM ?= 27
 VDD ?= 1.2
 T ?= 27
 

@@ -68,22 +68,27 @@ def subcircuit_lines(path, name):
     raise MeasureError(f"{path}: no complete subcircuit {name}")
 
 
-def node_capacitance(path, nodes, cell="core"):
-    """Total capacitance on each node in farads, grounded and coupling, from the cell's capacitors."""
-    totals = {node: 0.0 for node in nodes}
-    capacitors = 0
+def capacitors(path, cell="core"):
+    """Every capacitor of the cell as (net, net, farads)."""
+    found = []
     for fields in subcircuit_lines(path, cell):
         if not fields[0].lower().startswith("c"):
             continue
         if len(fields) < 4:
             raise MeasureError(f"capacitor {fields[0]} has no value")
-        value = spice_value(fields[3])
-        capacitors += 1
-        for terminal in fields[1:3]:
+        found.append((fields[1], fields[2], spice_value(fields[3])))
+    if not found:
+        raise MeasureError(f"{path}: subcircuit {cell} holds no capacitors, so it is not an extraction")
+    return found
+
+
+def node_capacitance(path, nodes, cell="core"):
+    """Total capacitance on each node in farads, grounded and coupling, from the cell's capacitors."""
+    totals = {node: 0.0 for node in nodes}
+    for first, second, value in capacitors(path, cell):
+        for terminal in (first, second):
             if terminal in totals:
                 totals[terminal] += value
-    if not capacitors:
-        raise MeasureError(f"{path}: subcircuit {cell} holds no capacitors, so it is not an extraction")
     return totals
 
 

@@ -60,7 +60,7 @@ def main(arguments):
     parser = argparse.ArgumentParser(description="Code-to-frequency curves from the model bench runs of a signoff run.")
     parser.add_argument("--runs", default="build/signoff/kamphase")
     parser.add_argument("--png", default="doc/code_frequency.png")
-    parser.add_argument("--title", default="Code to frequency, model bench of signoff run (schematic core)")
+    parser.add_argument("--title", default="Code to frequency, model bench of signoff run (extracted core)")
     options = parser.parse_args(arguments)
     curves = {corner: corner_curve(ROOT / options.runs, corner) for corner in CORNERS}
     for corner, (model_mhz, points) in curves.items():

@@ -7,7 +7,7 @@ from collections import defaultdict
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
-from core_phase_post import subcircuit_lines, spice_value  # noqa: E402
+from core_phase_post import capacitors  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 STAGES = 5
@@ -23,21 +23,11 @@ KINDS = ["vss", "vdd", *RING, "se", "ne", "sp", "sn", "buffer", "rest"]
 def coupling(path, cell="core"):
     """Capacitance between every pair of nets, in farads, as a dict of dicts."""
     pairs = defaultdict(lambda: defaultdict(float))
-    capacitors = 0
-    for fields in subcircuit_lines(path, cell):
-        if not fields[0].lower().startswith("c"):
-            continue
-        if len(fields) < 4:
-            raise MeasureError(f"capacitor {fields[0]} has no value")
-        first, second = fields[1], fields[2]
-        value = spice_value(fields[3])
-        capacitors += 1
+    for first, second, value in capacitors(path, cell):
         if first == second:
             continue
         pairs[first][second] += value
         pairs[second][first] += value
-    if not capacitors:
-        raise MeasureError(f"{path}: subcircuit {cell} holds no capacitors, so it is not an extraction")
     return pairs
 
 

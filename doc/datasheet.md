@@ -38,36 +38,40 @@ Operating range: 1.08 to 1.32 V, -20 to 85 C. The corners are tt (1.2 V,
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/kamphase.toml`
-that `.ci/run` made on a clean clone of commit 23d0382 on 2026-12-26,
-unless the run column names another. It ended SIGNOFF PASS. Mismatch rows use four fixed seeds a
-corner (eight for the DAC). The whole circuit is simulated on the schematic
-with estimated wire loads, 2 fF on each ring node. The drawn core's own
-rows come from `signoff run signoff/core.toml` on its extraction.
+made on commit 4e365f2 on 2026-12-26, unless the run column names another.
+That run simulates the drawn core's C-only extraction (floorplan 7 of the
+design notes) with the schematics of the bias and the DAC, so its
+whole-circuit figures are marked extracted. Mismatch rows use four fixed
+seeds a corner (eight for the DAC). The run met every row except
+modes_wrong_starts at ff_cold, which signoff/pending lists with its
+analysis. The drawn core's own rows come from `signoff run
+signoff/core.toml` on the same commit.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Trimmed frequency error, tt | +0.22% at code 11 (400.9 MHz) | within 1.5% | trim bench, schematic |
-| Trimmed frequency error, 4 corners x 4 seeds | -0.41 to +0.57% | within 1.5% | trim bench, schematic |
-| Trimmed code, no mismatch | 11 tt, 18 ss_hot, 22 ss_cold, 12 ff_cold | | trim bench, schematic |
-| Phase spacing error, worst of 4 corners x 4 seeds | 1.12% (code 0), 0.64% (code 63), 0.99% (trimmed) | 3% | trim bench, schematic |
-| Ring node levels, codes 0, 63 and trimmed | low at most 5.4%, high at least 99.6% of vdd | 10% and 90% | trim bench, schematic |
-| Smallest swing of the five phases | 101.7% of vdd | at least 90% | trim bench, schematic |
-| Power at the trimmed code, tt | 391 uW | 500 uW | trim bench, schematic |
-| Supply pushing, 1.08 V from 1.2 V | -4.83 to +3.01% | within 8% (stretch 3%, missed) | pushing bench, schematic |
-| Supply pushing, 1.32 V from 1.2 V | -5.08 to +0.57% | within 8% (stretch 3%, missed) | pushing bench, schematic |
-| Temperature drift, -20 C from 27 C | -1.12 to +4.22% | within 10% (stretch 4%, missed) | drift bench, schematic |
-| Temperature drift, 85 C from 27 C | -5.37 to +2.15% | within 10% (stretch 4%, missed) | drift bench, schematic |
-| Start-up, enable to full swing | 6.01 ns tt, 6.74 ns worst (ss_cold) | 20 ns | startup bench, schematic |
+| Trimmed frequency error, tt | +0.30% at code 27 (401.19 MHz) | within 1.5% | trim bench, extracted |
+| Trimmed frequency error, 4 corners x 4 seeds | -0.57 to +0.53% | within 1.5% | trim bench, extracted |
+| Trimmed code, no mismatch | 27 tt, 44 ss_hot, 51 ss_cold, 31 ff_cold | | trim bench, extracted |
+| Code 63 at ss_cold, 4 seeds | 420.5 to 425.5 MHz | | trim bench, extracted |
+| Phase spacing error, worst of 4 corners x 4 seeds | 1.24% (code 0), 1.05% (code 63), 1.06% (trimmed) | 3% | trim bench, extracted |
+| Ring node levels, codes 0, 63 and trimmed | low at most 5.5%, high at least 97.8% of vdd | 10% and 90% | trim bench, extracted |
+| Smallest swing of the five phases | 102.7% of vdd | at least 90% | trim bench, extracted |
+| Power at the trimmed code, tt | 472 uW | 500 uW | trim bench, extracted |
+| Supply pushing, 1.08 V from 1.2 V | -7.62 to +4.60% | within 8% (stretch 3%, missed) | pushing bench, extracted |
+| Supply pushing, 1.32 V from 1.2 V | -7.21 to +0.57% | within 8% (stretch 3%, missed) | pushing bench, extracted |
+| Temperature drift, -20 C from 27 C | -1.69 to +0.54% | within 10% (stretch 4%, met) | drift bench, extracted |
+| Temperature drift, 85 C from 27 C | -0.97 to +2.22% | within 10% (stretch 4%, met) | drift bench, extracted |
+| Start-up, enable to full swing | 7.83 ns tt, 8.71 ns worst (ss_cold) | 20 ns | startup bench, extracted |
 | DAC smallest step, 8 seeds a corner | 0.81 LSB | above 0 | dac bench, schematic |
-| Skewed ring over a plain ring of the same cells, 37 uA | +20.8% tt, +14.8% to +26.8% over the corners | at least 0 | core bench, schematic |
-| Starts from the 32 logic states not in the intended order | 0 of 64 at every corner | 0 | modes bench, schematic |
-| Model frequency against the whole circuit, codes 0, 32, 63 | 0.29% worst (tt), 0.17% ff_cold | 2% | model bench, model and schematic |
-| Model code steps, tt | +0.57% smallest, +1.54% largest | above 0 | model_steps bench, model |
-| Serial count against the transistor frequency, tt | 0.44 counts (2566 at 400.87 MHz) | 1 count | counter bench, schematic and model with logic |
+| Skewed ring over a plain ring of the same cells, 37 uA | +20.6% tt, +15.9% to +24.7% over the corners | at least 0 | core bench, extracted |
+| Starts from the 32 logic states not in the intended order | 0 of 64 at tt, ss_hot and ss_cold, 2 of 64 at ff_cold (missed) | 0 | modes bench, extracted |
+| Model frequency against the whole circuit, codes 0, 32, 63 | 0.31% worst (ss_hot), 0.12% ff_cold | 2% | model bench, model and extracted |
+| Model code steps, tt | +0.61% smallest, +1.81% largest | above 0 | model_steps bench, model |
+| Serial count against the transistor frequency, tt | 0.39 counts (2568 at 401.19 MHz) | 1 count | counter bench, extracted and model with logic |
 | Logic bench failures, unknown outputs after reset | 0 of 29 cases, 0 | 0 | logic bench, RTL and model |
 | Test block setup and hold slack, slow and fast Liberty, 5% derate | +0.297 ns, +0.124 ns | at least 0 | flow bench, routed netlist |
 | Test block router violations | 0 | 0 | flow bench, routed layout |
-| Drawn core alone at 37 uA | 414.8 MHz and 0.087% phase error at tt, 0.087 to 0.256% over the corners | phase error 0.5% | core phase bench of signoff/core.toml, extracted, run of commit bfb31c4 |
+| Drawn core alone at 37 uA | 407.5 MHz and 0.079% phase error at tt, 0.079 to 0.256% over the corners | phase error 0.5% | core phase bench of signoff/core.toml, extracted |
 
 ## Code to frequency
 
@@ -76,54 +80,56 @@ rows come from `signoff run signoff/core.toml` on its extraction.
 The curves (doc/code_frequency.png) are the model's frequency at every code
 from the model bench of the run above, one curve a corner at the corner's
 own supply and temperature. The circles are the whole circuit at codes 0,
-32 and 63 from the same bench (schematic). `make curves` redraws the plot
+32 and 63 from the same bench (extracted). `make curves` redraws the plot
 from a run's folder with benches/curves.py.
 
 | Corner | Code 0 | Code 32 | Code 63 | Model error, worst of the three |
 |---|---|---|---|---|
-| tt | 344.2 MHz | 502.4 MHz | 626.2 MHz | 0.29% |
-| ss_hot | 329.7 MHz | 443.2 MHz | 508.9 MHz | 0.29% |
-| ss_cold | 318.5 MHz | 430.3 MHz | 497.2 MHz | 0.24% |
-| ff_cold | 340.6 MHz | 498.1 MHz | 644.9 MHz | 0.17% |
+| tt | 273.0 MHz | 423.0 MHz | 536.8 MHz | 0.29% |
+| ss_hot | 273.6 MHz | 375.0 MHz | 432.2 MHz | 0.31% |
+| ss_cold | 257.9 MHz | 361.1 MHz | 420.8 MHz | 0.29% |
+| ff_cold | 249.1 MHz | 402.4 MHz | 545.1 MHz | 0.12% |
 
-The frequencies are the whole circuit's (model bench, schematic). One code
-moves the frequency by 0.36 to 1.54% (model), so the nearest code lies
-within 0.8% of 400 MHz.
+The frequencies are the whole circuit's (model bench, extracted). One code
+moves the frequency by 0.61 to 1.81% at tt (model), the largest step at
+code 0, and every trimmed frequency of the run lies within 0.58% of
+400 MHz.
 
 ## Phase spacing
 
 Phase spacing is taken in pin order, ph[k] after ph[k-1] and ph0 after ph4,
 so a wrong pin map fails rather than being sorted away. Without mismatch
-the whole circuit spaces its phases within 0.012% of T/5 at every corner
-(trim bench, schematic). With four mismatch seeds a corner the worst error
-is 1.12% of T at code 0 (ff_cold), 0.64% at code 63 and 0.99% at the trimmed
-code, against 3%. The drawn core alone at 37 uA gives 0.60 to 0.63% on its
-extraction (signoff/core.toml).
+the whole circuit spaces its phases within 0.30% of T/5 at the trimmed code
+at every corner (trim bench, extracted). With four mismatch seeds a corner
+the worst error is 1.24% of T at code 0 (ss_cold), 1.05% at code 63 and
+1.06% at the trimmed code, against 3%. The drawn core alone at 37 uA gives
+0.079 to 0.256% over the corners (signoff/core.toml, extracted).
 
 ## Power
 
-At the trimmed code at tt (code 11, 400.9 MHz) the IP draws 391 uW from vdd:
-76 uW in the bias, DAC and diodes and 315 uW in the ring and buffers with
-their flop loads (trim bench, schematic). The 20 uA reference comes from
-the bench's own supply and is not counted.
+At the trimmed code at tt (code 27, 401.19 MHz) the IP draws 472 uW from
+vdd: 86 uW in the bias, DAC and diodes and 386 uW in the ring and buffers
+with their flop loads (trim bench, extracted). The 20 uA reference comes
+from the bench's own supply and is not counted.
 
 ## Start-up
 
 The ring starts from its snapshot. Enable to the first ph0 period at full
-swing on every phase takes 6.01 ns at tt and 6.74 ns at worst (ss_cold),
+swing on every phase takes 7.83 ns at tt and 8.71 ns at worst (ss_cold),
 the worst of a first start and a restart after the shortest 5 ns stop at
-codes 0 and 63 (startup bench, schematic). The model starts its first ph0
-rise 1.9 to 3.1 ns after en (model bench, tt), the delay that the core
-shows at that current.
+codes 0 and 63 (startup bench, extracted). The model starts its first ph0
+rise 2.4 to 4.1 ns after en over its table's currents (model bench, tt),
+the delay that the core shows at that current.
 
 ## Supply pushing and temperature drift
 
-At the code trimmed at 1.2 V the frequency moves by -4.83 to +3.01% at
-1.08 V and by -5.08 to +0.57% at 1.32 V over the corners (pushing bench,
-schematic). At the code trimmed at 27 C it moves by -1.12 to +4.22% at
--20 C and by -5.37 to +2.15% at 85 C (drift bench, schematic). The rows of
-8% and 10% are met. The stretch rows of 3% and 4% are missed at ss_cold
-and ff_cold, and signoff prints them as notes.
+At the code trimmed at 1.2 V the frequency moves by -7.62 to +4.60% at
+1.08 V and by -7.21 to +0.57% at 1.32 V over the corners (pushing bench,
+extracted). At the code trimmed at 27 C it moves by -1.69 to +0.54% at
+-20 C and by -0.97 to +2.22% at 85 C (drift bench, extracted). The rows of
+8% and 10% are met, the supply row with 0.38% to spare at ss_cold, 1.08 V.
+The supply stretch rows of 3% are missed at ss_cold and ff_cold, and
+signoff prints them as notes. The drift stretch rows of 4% are met.
 
 ## Frequency test
 
@@ -150,16 +156,16 @@ sample and raises it again one tclk period later for the next measurement.
 The tester's trim (`make trimtest`) reads the count at codes 0 and 63 on
 the model and the test logic, then guesses on a straight line between the
 two codes that bracket 2560 until neighbouring codes do. It took four to
-six reads a corner (make trimtest of 2026-12-26 on commit f385458, model
-tables from the model bench and the transistor code from the trim bench,
-both through `signoff sim` at each corner):
+six reads a corner (benches/trimtest.py of 2026-12-26 on commit 4e365f2,
+with the model tables and the transistor codes of the whole run above,
+`--runs build/signoff/kamphase`):
 
 | Corner | Count at 0 | Count at 63 | Chosen code | Count | Residual error | Transistor trim code |
 |---|---|---|---|---|---|---|
-| tt | 2202 | 3995 | 11 | 2566 | +0.23% | 11 |
-| ss_hot | 2109 | 3255 | 18 | 2560 | +0.00% | 18 |
-| ss_cold | 2037 | 3180 | 22 | 2565 | +0.20% | 22 |
-| ff_cold | 2176 | 4125 | 12 | 2564 | +0.16% | 12 |
+| tt | 1747 | 3425 | 27 | 2566 | +0.23% | 27 |
+| ss_hot | 1750 | 2763 | 44 | 2559 | -0.04% | 44 |
+| ss_cold | 1649 | 2692 | 51 | 2559 | -0.04% | 51 |
+| ff_cold | 1594 | 3484 | 31 | 2545 | -0.59% | 31 |
 
 The code found by count equals the transistor trim bench's code at every
 corner.
@@ -191,19 +197,18 @@ test is timed with recovery and removal. Both Liberty corners (slow
 
 ## Drawn core
 
-The ring and its five buffers are drawn in Magic Tcl (layout/core.tcl) on
-72.72 x 40.84 um (2970 um2), with 0 DRC errors and an LVS match
-(signoff/core.toml). Our own script holds LU.b and the wide-metal spacing
-rules on it (`make rules`).
+The ring, its five buffers and the bias diodes are drawn in Magic Tcl
+(layout/core.tcl) on 80.38 x 40.84 um (3283 um2), with 0 DRC errors and an
+LVS match (signoff/core.toml). Our own script holds LU.b and the wide-metal
+spacing rules on it (`make rules`).
 
 ![core layout](core_layout.png)
 
-Each extracted ring node carries 13.4 to 14.1 fF of wiring besides about
-29 fF of devices (floorplan 7 of the design notes, read from `signoff
-extract` by layout/node_table.py). On that extraction the whole circuit
-trims to 401.5 MHz at code 25 with 477.5 uW at tt, and code 63 gives
-415.0 MHz at ss_cold (trim bench through a copy of the configuration whose
-core takes the layout key, no mismatch), 3.7% over 400 MHz against the 5%
-that the node budget asks for. The binding rows above are therefore met on
-the schematic only, and signoff/pending lists this (core_extracted). The
-design notes give the mirror gain that would close it.
+The ring tracks run on Metal5 over the gap between the switch rows, in the
+order n0, n2, n4, n1, n3 at a 2.0 um pitch, and each stage's ring drains
+are joined by a Metal3 strap over its devices. Each extracted ring node
+carries 13.4 to 14.1 fF of wiring (node table of the design notes, read
+from `signoff extract` by layout/node_table.py), above the 6 fF that the
+node budget gives it. The bias diode therefore has 10 units, for
+Ip = 14/10 ictl. The whole-circuit figures above are all from this
+extraction.

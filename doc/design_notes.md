@@ -139,8 +139,10 @@ ff. The gain stays under the +25% aimed for at tt because of the fight below.
 The core is drawn by layout/core.tcl on the kit's Magic device generators and
 signed off alone in signoff/core.toml (DRC, LVS, C-only extraction, the
 core's phase and swing rows at 37 uA). Floorplans 1 to 3 were drawn with
-the 14/10 mirror sizes of the time, and floorplans 4 to 8 with the present
-sizes (11-unit diode, 14 and 8 starving units).
+the 14/10 mirror sizes of the time, and floorplans 4 to 8 with an 11-unit
+diode and 14 and 8 starving units. Floorplan 7 is the present drawing,
+with a 10-unit diode and the 12 um supply sink that came after it (80.38 x
+40.84 um, 3283 um2).
 
 1. **Starving devices in interdigitated mirror rows.** Every stage's drain
    node above its PMOS switches (sp) carried about 35 fF of wiring and the
@@ -294,7 +296,9 @@ bench at ss_cold, 1.08 V (schematic, no mismatch) puts ictl at 0.409 V at
 code 63, so the diode's Vsg is 671 mV against 660 mV with 11 fingers. That
 is over the 650 mV of the plan's headroom budget, but the DAC units keep
 0.41 V against the 0.35 V that the budget protects, and their code 63
-current falls by 0.12%. A 9-finger diode was not run.
+current falls by 0.12%. A 9-finger diode was not run. With the 12 um supply
+sink below, the whole run's DAC bench puts ictl at 0.416 V there (Vsg
+664 mV).
 
 ### Supply sink on the extraction
 
@@ -322,6 +326,22 @@ because the sink lies in the mirror row. With it code 63 at ss_cold gives
 400 MHz at worst. Both margins are small. Their cause, the ring's own
 slowdown at 1.08 V at ss, would need stronger switches, with more load on
 every ring node and another redraw.
+
+The weaker sink also slowed the escape from two off-order starts. In the
+whole run with it, the modes bench at ff_cold found n0..n4 = 1 0 1 1 1 and
+0 1 1 1 1 at the code 0 current still in a fast mode at 10 ns (spacing
+error 7.78 and 3.39% of T), reaching the intended order by about 15 ns.
+The bench's decks of those two starts, rerun by hand on the same
+extraction with the sink at 3, 6, 9 and 12 um, gave 0.38, 0.42, 4.1 and
+7.78% of T on the worse of the two at 10 ns. No length meets both this row
+and the supply row, so the sink stays at 12 um and the modes row stands in
+signoff/pending.
+
+The largest code step also grew, to 1.81% at code 0 (model_steps bench,
+tt), above the 1.5% aimed for with the mirror change, because the DAC's
+base now carries more of the diode current. The plan's trim range allows
+2.1% at code 0, and every trimmed frequency of the run lies within 0.58%
+of 400 MHz.
 
 ### Failures met in the redraw
 
