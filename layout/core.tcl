@@ -1,10 +1,10 @@
 # DEVICE SIZES
 # one line a schematic device of spice/core.spice: total w, l and finger count
 set sizes {
-    XMPD  pmos 10   0.5  10
+    XMPD  pmos 9    0.5  9
     XMPM  pmos 8    0.5  8
     XMND  nmos 4    0.5  4
-    XMSC  nmos 0.15 12   1
+    XMSC  nmos 0.15 14   1
     XMEN1 nmos 0.5  0.13 1
     XMEP1 pmos 1    0.13 1
     XMEN2 nmos 0.5  0.13 1

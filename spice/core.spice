@@ -6,13 +6,13 @@
 * gates the main PMOS switch, which turns on 2T/10 before in_n falls. Both PMOS switches share
 * one starving device, so the pull-up current is Ip whichever of them conducts.
 .subckt nsd_stage in_n in_p out vbp vbn en_p en_n vdd vss
-XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 10-unit diode, Ip = 14/10 ictl
+XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 9-unit diode, Ip = 14/9 ictl
 XMPE se en_p sp vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ enable
 XMPW out in_p se vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ main switch, wide enough that the nodes reach the rails at ss, 1.08 V, code 63
 XMPA out in_n se vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ second switch, same size, so no state of the ring is static
 XMNW out in_n ne vss sg13_lv_nmos w=3u l=0.13u ng=1    $ In stays starving-limited at ss, 1.08 V, code 63
 XMNE ne en_n sn vss sg13_lv_nmos w=4u l=0.13u ng=1     $ enable
-XMNS sn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8      $ 8 units against the 4-unit vbn diode, In = 16/10 ictl, Ip/In = 0.875
+XMNS sn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8      $ 8 units against the 4-unit vbn diode, In = 16/9 ictl, Ip/In = 0.875
 .ends nsd_stage
 
 * SNAPSHOT HOLD
@@ -34,15 +34,15 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * BIAS
 * the starving devices repeat the diodes' unit (1u/0.5u a finger), so Ip/In is set by counts
 .subckt core_bias vbp vbn vdd vss
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 units for the drawn core's wiring, Vsg 664 mV at code 63, ss, -20 C, 1.08 V, which leaves the DAC 0.42 V
-XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/10 ictl into the NMOS diode
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.5u ng=9      $ 9 units for the drawn core's wiring and its slow escapes at code 0, ff_cold
+XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/9 ictl into the NMOS diode
 XMND vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 
 * SUPPLY COEFFICIENT
 * A triode sink on vbp draws more with vdd (gate and drain both follow it), so the diode
 * current rises with vdd against the ring's 1/vdd at a fixed current.
 * It acts on ictl, so Ip and In move together and their ratio stays set by counts.
-XMSC vbp vdd vss vss sg13_lv_nmos w=0.15u l=12u ng=1    $ weak, as the drawn ring itself slows at 1.08 V at ss (pushing bench, extracted)
+XMSC vbp vdd vss vss sg13_lv_nmos w=0.15u l=14u ng=1    $ weak, as the drawn ring itself slows at 1.08 V at ss (pushing bench, extracted)
 .ends core_bias
 
 .subckt core ictl en ph0 ph1 ph2 ph3 ph4 vdd vss
