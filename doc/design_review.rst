@@ -79,7 +79,7 @@ case, and the case stands in signoff/pending until then.
      - the core's phase row in signoff/core.toml on the extraction, whose
        post script prints each ring node's capacitance (13.4 to 14.1 fF
        on the present drawing, a spread of 0.67 fF against the 0.7 fF
-       budgeted, phase error 0.079 to 0.256% of T at 37 uA at the four
+       budgeted, phase error 0.111 to 0.272% of T at 37 uA at the four
        corners).
    * - R7
      - Flop clock pins and the test load take 134 to 178 uW against the
@@ -96,7 +96,7 @@ case, and the case stands in signoff/pending until then.
        with vdd. Without it the whole signoff run on the schematic gave
        -9.6% at 1.32 V at ff_cold (design notes, supply pushing). On the
        drawn core's extraction the ring slows at 1.08 V by itself at ss,
-       so the sink went from 3 to 12 um long.
+       so the sink went from 3 to 14 um long.
      - core bench (fixed_current_low_pct, fixed_current_high_pct), then the
        pushing rows at every corner.
    * - R9
@@ -147,7 +147,7 @@ case, and the case stands in signoff/pending until then.
      - One starving PMOS under two equal PMOS switches, Ip/In = 0.875 by
        finger count, switches wide enough that the starving devices set
        both currents.
-     - core bench row skew_gain at every corner (+15.9 to +24.7% in the
+     - core bench row skew_gain at every corner (+17.4 to +25.7% in the
        whole signoff run on the extraction, against a plain ring with the
        same grounded-equivalent wiring).
    * - C2
@@ -172,8 +172,8 @@ case, and the case stands in signoff/pending until then.
        and the nodes reach within 10% of the rails (design notes, ratio
        sweep).
      - ring_low and ring_high rows. The core bench prints the level where
-       the node sits while both switches conduct (fight_level_pct, 10.0 to
-       13.3% over the corners on the extraction), which stays near 10%,
+       the node sits while both switches conduct (fight_level_pct, 9.6 to
+       13.0% over the corners on the extraction), which stays near 10%,
        because it is the same stored charge that gives the skew its gain.
    * - C5
      - Charge stored above the switches lands on the node and can lift it
@@ -199,8 +199,8 @@ case, and the case stands in signoff/pending until then.
        their spacing within 0.5% of T in the core sweep, and the buffers'
        thresholds were the larger part, so the buffer's first stage was
        enlarged (design notes).
-     - phase rows at 4 corners x 4 seeds (worst 1.24% at code 0, 1.05% at
-       code 63 and 1.06% trimmed on the extraction, whole signoff run).
+     - phase rows at 4 corners x 4 seeds (worst 1.31% at code 0, 1.42% at
+       code 63 and 1.36% trimmed on the extraction, whole signoff run).
    * - E1
      - The whole-circuit benches carried 2 fF of estimated wiring a ring
        node, while the first drawn core carried 21.1 to 21.9 fF. On that
@@ -220,11 +220,11 @@ case, and the case stands in signoff/pending until then.
        10 fF wiring share leaves code 63 at ss_cold at 392 to 402 MHz with
        no margin for mismatch.
      - high
-     - The wiring stays above 6 fF, so the bias diode went from 11 to 10
-       units (Ip = 14/10 ictl, Ip/In still 0.875). Its Vsg at ss_cold,
-       1.08 V, code 63 is 664 mV, which leaves the DAC units 0.42 V. The
-       buffer input is unchanged. Code 63 at ss_cold gives 420.5 to
-       425.5 MHz over four seeds.
+     - The wiring stays above 6 fF, so the bias diode went from 11 to 9
+       units (Ip = 14/9 ictl, Ip/In still 0.875). Its Vsg at ss_cold,
+       1.08 V, code 63 is 677 mV, which leaves the DAC units 0.40 V. The
+       buffer input is unchanged. Code 63 at ss_cold gives 436.4 to
+       441.5 MHz over four seeds (CI run).
      - trim bench at ss_cold, f63_mhz of every sample, and the DAC rows at
        every corner.
    * - E3
@@ -234,8 +234,8 @@ case, and the case stands in signoff/pending until then.
      - high
      - Starving devices beside their own switches. sp carries 6.3 fF and sn
        4.9 fF of wiring, above the 3 fF aimed for, because a narrower tile
-       puts the fourteen PMOS fingers in two rows. The head start is 19.4
-       to 20.6% of vdd over the corners, against 17 to 18% on the
+       puts the fourteen PMOS fingers in two rows. The head start is 19.1
+       to 20.2% of vdd over the corners, against 17 to 18% on the
        schematic.
      - core bench headstart_pct at every corner, ring_low, ring_high and
        modes_wrong_starts, all on the extraction.

@@ -34,7 +34,7 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * BIAS
 * the starving devices repeat the diodes' unit (1u/0.5u a finger), so Ip/In is set by counts
 .subckt core_bias vbp vbn vdd vss
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.5u ng=9      $ 9 units for the drawn core's wiring and its slow escapes at code 0, ff_cold
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.5u ng=9      $ 9 units for the drawn core's wiring, Vsg 677 mV at code 63, ss, -20 C, 1.08 V, which leaves the DAC 0.40 V
 XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/9 ictl into the NMOS diode
 XMND vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 

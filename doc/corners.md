@@ -1,33 +1,37 @@
 # Corner sweep
 
 The run recorded here was made on 2026-12-26 by benches/corners.py, the script of `make corners`,
-on commit 4e365f2 after `signoff extract signoff/core.toml core`, in four groups of cases at a time beside the whole signoff run, on the schematics of the
-bias and the DAC with the C-only extraction of the drawn core (floorplan 7, 10-unit diode,
-0.15u/12u supply sink). Every case passed. The table was written from the saved results of the
-four groups by the script's report function, and the text below it is the script's own output.
+on commit a78515b after `signoff extract signoff/core.toml core`, in six groups of cases at a time
+beside the CI run of that commit, on the schematics of the bias and the DAC with the C-only
+extraction of the drawn core (floorplan 7, 9-unit diode, 0.15u/14u supply sink). 18 of the 19
+cases passed. trim_ss_1.32V_-20C failed: in its mismatch sample 1 ngspice stopped at code 27 with
+"Transient op failed, timestep too small", after codes 63, 0 and 28 had run (540.13, 274.78 and
+403.70 MHz), while its nominal run and sample 2 trimmed to 401.47 and 398.13 MHz. The case was not
+run again and stands as a miss of the sweep. The table was written from the saved results of the six groups by the script's report
+function, and the text below it is the script's own output.
 
 Figures are from the schematics of the bias and the DAC with the C-only extraction of the drawn core, made by `make corners` outside CI. Each case runs one ngspice at a time. The points that `signoff run` already holds in CI (tt, ss_hot, ss_cold and ff_cold) are not run again. A row that the specification gives at typical alone is judged only at tt, 1.2 V, 27 C, and stretch rows are left out.
 
 | Case | Purpose | Run by | Command | Figures | Result | CPU s |
 |---|---|---|---|---|---|---|
-| trim_tt_1.08V_-20C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.08 --at temp=-20 --samples 0 -j 1` | code 29, freq_error_pct -0.2054, swing_min_pct 106.3, ring_low_max_code0_pct 3.86, ring_high_min_code0_pct 99.68, ring_low_max_code63_pct 2.195, ring_high_min_code63_pct 98.93, ring_low_max_trim_pct 3.071, ring_high_min_trim_pct 99.18, ring_low_max_pct 3.86, ring_high_min_pct 98.93, phase_error_code0_pct 0.07762, phase_error_code63_pct 0.2505, phase_error_trim_pct 0.1887, power_uw 377.6, f0_mhz 278.8, f63_mhz 492.7, f_trim_mhz 399.2, power_bias_uw 77.92, power_core_uw 299.6 | pass (7 rows) | 130 |
-| trim_tt_1.08V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.08 --at temp=85 --samples 0 -j 1` | code 24, freq_error_pct -0.1036, swing_min_pct 104.2, ring_low_max_code0_pct 6.069, ring_high_min_code0_pct 98.01, ring_low_max_code63_pct 3.948, ring_high_min_code63_pct 97.23, ring_low_max_trim_pct 5.164, ring_high_min_trim_pct 97.5, ring_low_max_pct 6.069, ring_high_min_pct 97.23, phase_error_code0_pct 0.04003, phase_error_code63_pct 0.2269, phase_error_trim_pct 0.1442, power_uw 377.8, f0_mhz 292.3, f63_mhz 508.5, f_trim_mhz 399.6, power_bias_uw 72.37, power_core_uw 305.5 | pass (7 rows) | 124 |
-| trim_tt_1.32V_-20C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.32 --at temp=-20 --samples 0 -j 1` | code 32, freq_error_pct 0.4673, swing_min_pct 103.5, ring_low_max_code0_pct 5.135, ring_high_min_code0_pct 99.72, ring_low_max_code63_pct 4.644, ring_high_min_code63_pct 98.5, ring_low_max_trim_pct 4.939, ring_high_min_trim_pct 99.1, ring_low_max_pct 5.135, ring_high_min_pct 98.5, phase_error_code0_pct 0.2947, phase_error_code63_pct 0.09517, phase_error_trim_pct 0.05091, power_uw 587.2, f0_mhz 257.3, f63_mhz 531.8, f_trim_mhz 401.9, power_bias_uw 103.9, power_core_uw 483.3 | pass (7 rows) | 105 |
-| trim_tt_1.32V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.32 --at temp=85 --samples 0 -j 1` | code 30, freq_error_pct -0.372, swing_min_pct 102.7, ring_low_max_code0_pct 6.579, ring_high_min_code0_pct 98.51, ring_low_max_code63_pct 6.656, ring_high_min_code63_pct 96.4, ring_low_max_trim_pct 7.072, ring_high_min_trim_pct 97.3, ring_low_max_pct 7.072, ring_high_min_pct 96.4, phase_error_code0_pct 0.2519, phase_error_code63_pct 0.09179, phase_error_trim_pct 0.06344, power_uw 597.4, f0_mhz 248, f63_mhz 544.7, f_trim_mhz 398.5, power_bias_uw 99.31, power_core_uw 498.1 | pass (7 rows) | 124 |
-| trim_ss_1.32V_-20C | sweep, mismatch | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ss_cold --at vdd=1.32 --at temp=-20 --samples 2 -j 1` | code 34..36, freq_error_pct -0.05976..0.2154, swing_min_pct 104.6..104.6, ring_low_max_code0_pct 4.017..4.821, ring_high_min_code0_pct 99.79..100.1, ring_low_max_code63_pct 3.406..3.605, ring_high_min_code63_pct 98.84..99, ring_low_max_trim_pct 3.878..4.191, ring_high_min_trim_pct 99.25..99.48, ring_low_max_pct 4.017..4.821, ring_high_min_pct 98.84..99, phase_error_code0_pct 0.2001..0.9348, phase_error_code63_pct 0.173..0.747, phase_error_trim_pct 0.08792..0.7564, power_uw 561.6..562.8, f0_mhz 250.9..254.7, f63_mhz 500.4..508.3, f_trim_mhz 399.8..400.9, power_bias_uw 104.2..106.2, power_core_uw 456.6..457.4 | pass (7 rows) | 361 |
-| trim_ss_1.32V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ss_cold --at vdd=1.32 --at temp=85 --samples 0 -j 1` | code 32, freq_error_pct 0.4355, swing_min_pct 103.6, ring_low_max_code0_pct 6.528, ring_high_min_code0_pct 98.62, ring_low_max_code63_pct 5.152, ring_high_min_code63_pct 97.23, ring_low_max_trim_pct 6.035, ring_high_min_trim_pct 97.72, ring_low_max_pct 6.528, ring_high_min_pct 97.23, phase_error_code0_pct 0.1723, phase_error_code63_pct 0.159, phase_error_trim_pct 0.06784, power_uw 565.4, f0_mhz 256.2, f63_mhz 513.2, f_trim_mhz 401.7, power_bias_uw 99.95, power_core_uw 465.4 | pass (7 rows) | 110 |
-| trim_ss_1.2V_27C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ss_cold --at vdd=1.2 --at temp=27 --samples 0 -j 1` | code 34, freq_error_pct 0.2464, swing_min_pct 105.5, ring_low_max_code0_pct 4.689, ring_high_min_code0_pct 99.46, ring_low_max_code63_pct 2.773, ring_high_min_code63_pct 98.63, ring_low_max_trim_pct 3.678, ring_high_min_trim_pct 98.83, ring_low_max_pct 4.689, ring_high_min_pct 98.63, phase_error_code0_pct 0.03275, phase_error_code63_pct 0.2371, phase_error_trim_pct 0.1798, power_uw 460, f0_mhz 264.1, f63_mhz 481.1, f_trim_mhz 401, power_bias_uw 91.77, power_core_uw 368.3 | pass (7 rows) | 110 |
-| trim_ff_1.08V_-20C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.08 --at temp=-20 --samples 0 -j 1` | code 22, freq_error_pct 0.5613, swing_min_pct 104.3, ring_low_max_code0_pct 4.613, ring_high_min_code0_pct 99.45, ring_low_max_code63_pct 3.617, ring_high_min_code63_pct 98.35, ring_low_max_trim_pct 4.475, ring_high_min_trim_pct 98.92, ring_low_max_pct 4.613, ring_high_min_pct 98.35, phase_error_code0_pct 0.05536, phase_error_code63_pct 0.1888, phase_error_trim_pct 0.08492, power_uw 389.6, f0_mhz 292.3, f63_mhz 562.1, f_trim_mhz 402.2, power_bias_uw 72.95, power_core_uw 316.7 | pass (7 rows) | 112 |
-| trim_ff_1.08V_85C | sweep, mismatch | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.08 --at temp=85 --samples 2 -j 1` | code 18..19, freq_error_pct -0.6324..0.3399, swing_min_pct 102.8..102.9, ring_low_max_code0_pct 6.587..6.958, ring_high_min_code0_pct 97.47..97.81, ring_low_max_code63_pct 5.77..5.954, ring_high_min_code63_pct 96..96.26, ring_low_max_trim_pct 6.598..6.894, ring_high_min_trim_pct 96.71..97.09, ring_low_max_pct 6.65..6.958, ring_high_min_pct 96..96.26, phase_error_code0_pct 0.08182..0.7656, phase_error_code63_pct 0.1818..0.9331, phase_error_trim_pct 0.05084..0.7539, power_uw 395.6..398.7, f0_mhz 292..297.4, f63_mhz 577.2..584.2, f_trim_mhz 397.5..401.4, power_bias_uw 68.31..69.17, power_core_uw 326.7..329.6 | pass (7 rows) | 305 |
-| trim_ff_1.32V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.32 --at temp=85 --samples 0 -j 1` | code 33, freq_error_pct 0.3938, swing_min_pct 102, ring_low_max_code0_pct 5.962, ring_high_min_code0_pct 98.72, ring_low_max_code63_pct 7.91, ring_high_min_code63_pct 96.01, ring_low_max_trim_pct 7.597, ring_high_min_trim_pct 97.15, ring_low_max_pct 7.91, ring_high_min_pct 96.01, phase_error_code0_pct 0.2917, phase_error_code63_pct 0.07297, phase_error_trim_pct 0.1264, power_uw 658.4, f0_mhz 229.2, f63_mhz 552, f_trim_mhz 401.6, power_bias_uw 105.1, power_core_uw 553.3 | pass (7 rows) | 119 |
-| trim_ff_1.2V_27C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.2 --at temp=27 --samples 0 -j 1` | code 25, freq_error_pct 0.07078, swing_min_pct 102.9, ring_low_max_code0_pct 5.671, ring_high_min_code0_pct 99.05, ring_low_max_code63_pct 5.741, ring_high_min_code63_pct 97.25, ring_low_max_trim_pct 6.082, ring_high_min_trim_pct 98.19, ring_low_max_pct 6.082, ring_high_min_pct 97.25, phase_error_code0_pct 0.2251, phase_error_code63_pct 0.09553, phase_error_trim_pct 0.05425, power_uw 500.6, f0_mhz 269.5, f63_mhz 577.2, f_trim_mhz 400.3, power_bias_uw 85.64, power_core_uw 414.9 | pass (7 rows) | 112 |
-| dac_slow_cold_high | crossing, mismatch | signoff sim | `signoff sim signoff/kamphase.toml dac --corner ss_cold --at vdd=1.32 --at temp=-20 --samples 2 -j 1` | min_step_lsb 0.8103..0.9948, dnl_lsb 0.00518..0.1897, inl_lsb 0.08445..0.1618, i0_ua 24.12..24.2, i63_ua 55.6..55.74, settle_lsb 3.555e-08..1.827e-07, ictl0_v 0.7338..0.7362, ictl63_v 0.6518..0.654 | pass (3 rows) | 50 |
-| core_slow_cold_high | crossing | signoff sim | `signoff sim signoff/kamphase.toml core --corner ss_cold --at vdd=1.32 --at temp=-20 --samples 0 -j 1` | freq_mhz 371.8, plain_freq_mhz 298.1, skew_gain_pct 24.7, skew_gain_low_pct 29.36, skew_gain_high_pct 17.97, fixed_current_low_pct -7.126, fixed_current_high_pct 0.9655, ip_in_ratio 0.8509, ip_in_ratio_low 0.8604, ip_in_ratio_high 0.8277, ring_low_max_pct 4.269, ring_high_min_pct 99.48, fight_level_pct 10.02, headstart_pct 20.59, phase_error_pct 0.2554, node_phase_error_pct 0.234 | pass (2 rows) | 132 |
-| dac_fast_hot_low | crossing, mismatch | signoff sim | `signoff sim signoff/kamphase.toml dac --corner ff_cold --at vdd=1.08 --at temp=85 --samples 2 -j 1` | min_step_lsb 0.8492..0.9946, dnl_lsb 0.005869..0.1508, inl_lsb 0.08976..0.1481, i0_ua 24.13..24.19, i63_ua 55.43..55.54, settle_lsb 3.126e-08..1.535e-07, ictl0_v 0.6346..0.6368, ictl63_v 0.5371..0.5391 | pass (3 rows) | 37 |
-| core_fast_hot_low | crossing | signoff sim | `signoff sim signoff/kamphase.toml core --corner ff_cold --at vdd=1.08 --at temp=85 --samples 0 -j 1` | freq_mhz 423.9, plain_freq_mhz 353.9, skew_gain_pct 19.79, skew_gain_low_pct 24.01, skew_gain_high_pct 16.38, fixed_current_low_pct 5.555, fixed_current_high_pct -8.949, ip_in_ratio 0.7949, ip_in_ratio_low 0.8117, ip_in_ratio_high 0.7783, ring_low_max_pct 7.499, ring_high_min_pct 96.67, fight_level_pct 14.88, headstart_pct 20.41, phase_error_pct 0.136, node_phase_error_pct 0.3115 | pass (2 rows) | 159 |
-| dac_slow_mos_fast_passives | crossing | plain deck | `ngspice -b build/corners/runs/dac_slow_mos_fast_passives/run.sp (mos_ss, res/cap/hbt_bcs, 1.08 V, 85 C)` | min_step_lsb 0.9917, dnl_lsb 0.008304, inl_lsb 0.1314, i0_ua 23.84, i63_ua 54.71, settle_lsb 1.613e-07, ictl0_v 0.5334, ictl63_v 0.433 | pass (3 rows) | 15 |
-| core_slow_mos_fast_passives | crossing | plain deck | `ngspice -b build/corners/runs/core_slow_mos_fast_passives/run.sp (mos_ss, res/cap/hbt_bcs, 1.08 V, 85 C)` | freq_mhz 387.1, plain_freq_mhz 311, skew_gain_pct 24.49, skew_gain_low_pct 26.93, skew_gain_high_pct 20.06, fixed_current_low_pct -6.624, fixed_current_high_pct 0.01316, ip_in_ratio 0.8333, ip_in_ratio_low 0.8303, ip_in_ratio_high 0.8169, ring_low_max_pct 6.126, ring_high_min_pct 97.82, fight_level_pct 11.34, headstart_pct 19.41, phase_error_pct 0.2225, node_phase_error_pct 0.2276 | pass (2 rows) | 146 |
-| dac_fast_mos_slow_passives | crossing | plain deck | `ngspice -b build/corners/runs/dac_fast_mos_slow_passives/run.sp (mos_ff, res/cap/hbt_wcs, 1.32 V, -20 C)` | min_step_lsb 0.9956, dnl_lsb 0.004546, inl_lsb 0.07286, i0_ua 24.64, i63_ua 56.77, settle_lsb 1.533e-07, ictl0_v 0.8295, ictl63_v 0.7491 | pass (3 rows) | 19 |
-| core_fast_mos_slow_passives | crossing | plain deck | `ngspice -b build/corners/runs/core_fast_mos_slow_passives/run.sp (mos_ff, res/cap/hbt_wcs, 1.32 V, -20 C)` | freq_mhz 419.1, plain_freq_mhz 361.8, skew_gain_pct 15.86, skew_gain_low_pct 22.01, skew_gain_high_pct 12.19, fixed_current_low_pct 2.779, fixed_current_high_pct -5.739, ip_in_ratio 0.803, ip_in_ratio_low 0.8254, ip_in_ratio_high 0.7821, ring_low_max_pct 5.323, ring_high_min_pct 98.82, fight_level_pct 13.33, headstart_pct 19.63, phase_error_pct 0.1653, node_phase_error_pct 0.3476 | pass (2 rows) | 157 |
+| trim_tt_1.08V_-20C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.08 --at temp=-20 --samples 0 -j 1` | code 22, freq_error_pct 0.3531, swing_min_pct 106.2, ring_low_max_code0_pct 3.771, ring_high_min_code0_pct 99.56, ring_low_max_code63_pct 1.959, ring_high_min_code63_pct 98.88, ring_low_max_trim_pct 3.067, ring_high_min_trim_pct 99.18, ring_low_max_pct 3.771, ring_high_min_pct 98.88, phase_error_code0_pct 0.1094, phase_error_code63_pct 0.2704, phase_error_trim_pct 0.1962, power_uw 375.4, f0_mhz 302.9, f63_mhz 516.9, f_trim_mhz 401.4, power_bias_uw 74.17, power_core_uw 301.3 | pass (7 rows) | 97 |
+| trim_tt_1.08V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.08 --at temp=85 --samples 0 -j 1` | code 17, freq_error_pct 0.03375, swing_min_pct 104.2, ring_low_max_code0_pct 5.896, ring_high_min_code0_pct 97.85, ring_low_max_code63_pct 3.702, ring_high_min_code63_pct 97.2, ring_low_max_trim_pct 5.16, ring_high_min_trim_pct 97.48, ring_low_max_pct 5.896, ring_high_min_pct 97.2, phase_error_code0_pct 0.06538, phase_error_code63_pct 0.2389, phase_error_trim_pct 0.1475, power_uw 374.4, f0_mhz 318.6, f63_mhz 531.9, f_trim_mhz 400.1, power_bias_uw 68.49, power_core_uw 305.9 | pass (7 rows) | 85 |
+| trim_tt_1.32V_-20C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.32 --at temp=-20 --samples 0 -j 1` | code 24, freq_error_pct 0.2318, swing_min_pct 103.5, ring_low_max_code0_pct 5.085, ring_high_min_code0_pct 99.62, ring_low_max_code63_pct 4.467, ring_high_min_code63_pct 98.31, ring_low_max_trim_pct 4.952, ring_high_min_trim_pct 99.11, ring_low_max_pct 5.085, ring_high_min_pct 98.31, phase_error_code0_pct 0.2495, phase_error_code63_pct 0.1223, phase_error_trim_pct 0.05328, power_uw 580.2, f0_mhz 281, f63_mhz 578.1, f_trim_mhz 400.9, power_bias_uw 97.95, power_core_uw 482.3 | pass (7 rows) | 103 |
+| trim_tt_1.32V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner tt --at vdd=1.32 --at temp=85 --samples 0 -j 1` | code 23, freq_error_pct 0.5399, swing_min_pct 102.7, ring_low_max_code0_pct 6.734, ring_high_min_code0_pct 98.28, ring_low_max_code63_pct 6.413, ring_high_min_code63_pct 96.21, ring_low_max_trim_pct 7.065, ring_high_min_trim_pct 97.29, ring_low_max_pct 7.065, ring_high_min_pct 96.21, phase_error_code0_pct 0.2197, phase_error_code63_pct 0.1228, phase_error_trim_pct 0.06981, power_uw 596.7, f0_mhz 274.8, f63_mhz 589.8, f_trim_mhz 402.2, power_bias_uw 94.69, power_core_uw 502 | pass (7 rows) | 114 |
+| trim_ss_1.32V_-20C | sweep, mismatch | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ss_cold --at vdd=1.32 --at temp=-20 --samples 2 -j 1` |  | FAIL: unparsed mismatch figure '1 of 2 runs failed: the command of bench trim exited with 1: trim_code63: 540.13 MHz' | 353 |
+| trim_ss_1.32V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ss_cold --at vdd=1.32 --at temp=85 --samples 0 -j 1` | code 24, freq_error_pct 0.3215, swing_min_pct 103.6, ring_low_max_code0_pct 6.48, ring_high_min_code0_pct 98.46, ring_low_max_code63_pct 4.806, ring_high_min_code63_pct 97.14, ring_low_max_trim_pct 6.036, ring_high_min_trim_pct 97.72, ring_low_max_pct 6.48, ring_high_min_pct 97.14, phase_error_code0_pct 0.1215, phase_error_code63_pct 0.1774, phase_error_trim_pct 0.06897, power_uw 559.3, f0_mhz 281.2, f63_mhz 547.6, f_trim_mhz 401.3, power_bias_uw 94.29, power_core_uw 465 | pass (7 rows) | 105 |
+| trim_ss_1.2V_27C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ss_cold --at vdd=1.2 --at temp=27 --samples 0 -j 1` | code 26, freq_error_pct 0.3362, swing_min_pct 105.5, ring_low_max_code0_pct 4.585, ring_high_min_code0_pct 99.33, ring_low_max_code63_pct 2.503, ring_high_min_code63_pct 98.56, ring_low_max_trim_pct 3.678, ring_high_min_trim_pct 98.84, ring_low_max_pct 4.585, ring_high_min_pct 98.56, phase_error_code0_pct 0.05258, phase_error_code63_pct 0.2573, phase_error_trim_pct 0.1737, power_uw 455.3, f0_mhz 287.6, f63_mhz 506.7, f_trim_mhz 401.4, power_bias_uw 86.78, power_core_uw 368.5 | pass (7 rows) | 106 |
+| trim_ff_1.08V_-20C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.08 --at temp=-20 --samples 0 -j 1` | code 15, freq_error_pct 0.3647, swing_min_pct 104.3, ring_low_max_code0_pct 4.617, ring_high_min_code0_pct 99.33, ring_low_max_code63_pct 3.372, ring_high_min_code63_pct 98.25, ring_low_max_trim_pct 4.474, ring_high_min_trim_pct 98.92, ring_low_max_pct 4.617, ring_high_min_pct 98.25, phase_error_code0_pct 0.01548, phase_error_code63_pct 0.2089, phase_error_trim_pct 0.08326, power_uw 384.9, f0_mhz 319, f63_mhz 596.6, f_trim_mhz 401.5, power_bias_uw 68.77, power_core_uw 316.1 | pass (7 rows) | 115 |
+| trim_ff_1.08V_85C | sweep, mismatch | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.08 --at temp=85 --samples 2 -j 1` | code 12..13, freq_error_pct -0.6028..0.6396, swing_min_pct 102.8..102.9, ring_low_max_code0_pct 6.796..7.012, ring_high_min_code0_pct 97.24..97.6, ring_low_max_code63_pct 5.522..5.655, ring_high_min_code63_pct 95.91..96.31, ring_low_max_trim_pct 6.691..6.903, ring_high_min_trim_pct 96.72..97.13, ring_low_max_pct 6.796..7.012, ring_high_min_pct 95.91..96.31, phase_error_code0_pct 0.05476..0.888, phase_error_code63_pct 0.2019..1.275, phase_error_trim_pct 0.05048..1.008, power_uw 390.6..396.1, f0_mhz 323..325.8, f63_mhz 610.6..612.7, f_trim_mhz 397.6..402.6, power_bias_uw 64.33..65.95, power_core_uw 326.3..330.1 | pass (7 rows) | 324 |
+| trim_ff_1.32V_85C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.32 --at temp=85 --samples 0 -j 1` | code 25, freq_error_pct 0.3476, swing_min_pct 102, ring_low_max_code0_pct 6.317, ring_high_min_code0_pct 98.47, ring_low_max_code63_pct 7.874, ring_high_min_code63_pct 95.64, ring_low_max_trim_pct 7.596, ring_high_min_trim_pct 97.15, ring_low_max_pct 7.874, ring_high_min_pct 95.64, phase_error_code0_pct 0.2726, phase_error_code63_pct 0.07434, phase_error_trim_pct 0.1303, power_uw 652.4, f0_mhz 256, f63_mhz 608.4, f_trim_mhz 401.4, power_bias_uw 99.35, power_core_uw 553 | pass (7 rows) | 126 |
+| trim_ff_1.2V_27C | sweep | signoff sim | `signoff sim signoff/kamphase.toml trim --corner ff_cold --at vdd=1.2 --at temp=27 --samples 0 -j 1` | code 18, freq_error_pct 0.2765, swing_min_pct 102.9, ring_low_max_code0_pct 5.794, ring_high_min_code0_pct 98.87, ring_low_max_code63_pct 5.592, ring_high_min_code63_pct 97.07, ring_low_max_trim_pct 6.074, ring_high_min_trim_pct 98.2, ring_low_max_pct 6.074, ring_high_min_pct 97.07, phase_error_code0_pct 0.1902, phase_error_code63_pct 0.1339, phase_error_trim_pct 0.05429, power_uw 496.9, f0_mhz 297.1, f63_mhz 624.5, f_trim_mhz 401.1, power_bias_uw 81.1, power_core_uw 415.7 | pass (7 rows) | 105 |
+| dac_slow_cold_high | crossing, mismatch | signoff sim | `signoff sim signoff/kamphase.toml dac --corner ss_cold --at vdd=1.32 --at temp=-20 --samples 2 -j 1` | min_step_lsb 0.8095..0.9944, dnl_lsb 0.005767..0.1905, inl_lsb 0.09321..0.1698, i0_ua 24.11..24.19, i63_ua 55.53..55.69, settle_lsb 3.918e-08..1.856e-07, ictl0_v 0.7244..0.7265, ictl63_v 0.6382..0.64 | pass (3 rows) | 55 |
+| core_slow_cold_high | crossing | signoff sim | `signoff sim signoff/kamphase.toml core --corner ss_cold --at vdd=1.32 --at temp=-20 --samples 0 -j 1` | freq_mhz 400.5, plain_freq_mhz 318.6, skew_gain_pct 25.72, skew_gain_low_pct 28.99, skew_gain_high_pct 19.43, fixed_current_low_pct -8.774, fixed_current_high_pct 1.937, ip_in_ratio 0.8515, ip_in_ratio_low 0.8488, ip_in_ratio_high 0.8313, ring_low_max_pct 4.157, ring_high_min_pct 99.34, fight_level_pct 9.645, headstart_pct 20.24, phase_error_pct 0.2711, node_phase_error_pct 0.2354 | pass (2 rows) | 154 |
+| dac_fast_hot_low | crossing, mismatch | signoff sim | `signoff sim signoff/kamphase.toml dac --corner ff_cold --at vdd=1.08 --at temp=85 --samples 2 -j 1` | min_step_lsb 0.8488..0.9942, dnl_lsb 0.006379..0.1512, inl_lsb 0.09723..0.1541, i0_ua 24.11..24.18, i63_ua 55.35..55.47, settle_lsb 2.956e-08..1.43e-07, ictl0_v 0.6232..0.6252, ictl63_v 0.5212..0.5229 | pass (3 rows) | 34 |
+| core_fast_hot_low | crossing | signoff sim | `signoff sim signoff/kamphase.toml core --corner ff_cold --at vdd=1.08 --at temp=85 --samples 0 -j 1` | freq_mhz 466.9, plain_freq_mhz 384.7, skew_gain_pct 21.36, skew_gain_low_pct 25.17, skew_gain_high_pct 17.76, fixed_current_low_pct 3.754, fixed_current_high_pct -8.022, ip_in_ratio 0.8001, ip_in_ratio_low 0.8142, ip_in_ratio_high 0.7844, ring_low_max_pct 7.717, ring_high_min_pct 96.5, fight_level_pct 14.61, headstart_pct 20.28, phase_error_pct 0.1227, node_phase_error_pct 0.2838 | pass (2 rows) | 148 |
+| dac_slow_mos_fast_passives | crossing | plain deck | `ngspice -b build/corners/runs/dac_slow_mos_fast_passives/run.sp (mos_ss, res/cap/hbt_bcs, 1.08 V, 85 C)` | min_step_lsb 0.9905, dnl_lsb 0.009543, inl_lsb 0.1475, i0_ua 23.83, i63_ua 54.63, settle_lsb 1.671e-07, ictl0_v 0.5228, ictl63_v 0.4178 | pass (3 rows) | 17 |
+| core_slow_mos_fast_passives | crossing | plain deck | `ngspice -b build/corners/runs/core_slow_mos_fast_passives/run.sp (mos_ss, res/cap/hbt_bcs, 1.08 V, 85 C)` | freq_mhz 414.8, plain_freq_mhz 331.4, skew_gain_pct 25.17, skew_gain_low_pct 26.69, skew_gain_high_pct 21.47, fixed_current_low_pct -8.185, fixed_current_high_pct 1.569, ip_in_ratio 0.8329, ip_in_ratio_low 0.8162, ip_in_ratio_high 0.8208, ring_low_max_pct 5.891, ring_high_min_pct 97.63, fight_level_pct 10.96, headstart_pct 19.09, phase_error_pct 0.2417, node_phase_error_pct 0.2258 | pass (2 rows) | 130 |
+| dac_fast_mos_slow_passives | crossing | plain deck | `ngspice -b build/corners/runs/dac_fast_mos_slow_passives/run.sp (mos_ff, res/cap/hbt_wcs, 1.32 V, -20 C)` | min_step_lsb 0.9952, dnl_lsb 0.005075, inl_lsb 0.07949, i0_ua 24.64, i63_ua 56.72, settle_lsb 1.36e-07, ictl0_v 0.8215, ictl63_v 0.7368 | pass (3 rows) | 19 |
+| core_fast_mos_slow_passives | crossing | plain deck | `ngspice -b build/corners/runs/core_fast_mos_slow_passives/run.sp (mos_ff, res/cap/hbt_wcs, 1.32 V, -20 C)` | freq_mhz 458.3, plain_freq_mhz 390.5, skew_gain_pct 17.36, skew_gain_low_pct 23.46, skew_gain_high_pct 13.14, fixed_current_low_pct 1.718, fixed_current_high_pct -5.256, ip_in_ratio 0.8077, ip_in_ratio_low 0.8279, ip_in_ratio_high 0.7878, ring_low_max_pct 5.42, ring_high_min_pct 98.67, fight_level_pct 13.02, headstart_pct 19.66, phase_error_pct 0.1403, node_phase_error_pct 0.3117 | pass (2 rows) | 152 |
 
-19 of 19 cases run, 40.4 CPU minutes in all. The whole plan is estimated at 64 CPU minutes.
+19 of 19 cases run, 39.1 CPU minutes in all. The whole plan is estimated at 64 CPU minutes.

@@ -108,7 +108,7 @@ ff. The gain stays under the +25% aimed for at tt because of the fight below.
   cut that branch from 1.33 ictl to 0.8 ictl. After the supply coefficient
   below, which adds its own current to ictl, the PMOS diode had 11 units, so
   Ip = 14/11 ictl and In = 16/11 ictl. The drawn core's wiring later took
-  it to 10 units (Ip = 14/10 ictl and In = 16/10 ictl, see the drawn core).
+  it to 10 units and then 9 (Ip = 14/9 ictl and In = 16/9 ictl, see the drawn core).
 - **Supply pushing at ff_cold.** The whole signoff run on the schematic (four
   corners, mismatch) gave -9.6% at 1.32 V and +7.7% at 1.08 V at ff_cold, and
   -7.6% at 1.32 V at tt. At a fixed current the ring slows as 1/vdd where its
@@ -141,8 +141,8 @@ signed off alone in signoff/core.toml (DRC, LVS, C-only extraction, the
 core's phase and swing rows at 37 uA). Floorplans 1 to 3 were drawn with
 the 14/10 mirror sizes of the time, and floorplans 4 to 8 with an 11-unit
 diode and 14 and 8 starving units. Floorplan 7 is the present drawing,
-with a 10-unit diode and the 12 um supply sink that came after it (80.38 x
-40.84 um, 3283 um2).
+with the 9-unit diode and the 14 um supply sink that came after it (82.38 x
+40.84 um, 3364 um2).
 
 1. **Starving devices in interdigitated mirror rows.** Every stage's drain
    node above its PMOS switches (sp) carried about 35 fF of wiring and the
@@ -296,7 +296,7 @@ bench at ss_cold, 1.08 V (schematic, no mismatch) puts ictl at 0.409 V at
 code 63, so the diode's Vsg is 671 mV against 660 mV with 11 fingers. That
 is over the 650 mV of the plan's headroom budget, but the DAC units keep
 0.41 V against the 0.35 V that the budget protects, and their code 63
-current falls by 0.12%. A 9-finger diode was not run. With the 12 um supply
+current falls by 0.12%. With the 12 um supply
 sink below, the whole run's DAC bench puts ictl at 0.416 V there (Vsg
 664 mV).
 
@@ -333,11 +333,25 @@ whole run with it, the modes bench at ff_cold found n0..n4 = 1 0 1 1 1 and
 error 7.78 and 3.39% of T), reaching the intended order by about 15 ns.
 The bench's decks of those two starts, rerun by hand on the same
 extraction with the sink at 3, 6, 9 and 12 um, gave 0.38, 0.42, 4.1 and
-7.78% of T on the worse of the two at 10 ns. No length meets both this row
-and the supply row, so the sink stays at 12 um and the modes row stands in
-signoff/pending.
+7.78% of T on the worse of the two at 10 ns. No length met both this row
+and the supply row at that gain.
 
-The largest code step also grew, to 1.81% at code 0 (model_steps bench,
+The escape needs ring current at code 0, and the supply coefficient needs
+a small sink share of the diode current, so the gain went up instead. With
+a 9-unit diode (Ip = 14/9 ictl, Ip/In still 0.875) the diode carries 10%
+less at 400 MHz, and a 14 um sink keeps its share about as the 12 um one
+had it. The same two starts then gave 0.42% of T at 10 ns (hand runs of
+the bench's decks on that extraction), and the pushing bench gave -0.06
+and -4.77% at tt, -6.49 and -0.41% at ss_hot, -7.64 and +0.54% at ss_cold
+and +4.64 and -7.24% at ff_cold. The core grew to 82.38 um with the longer
+sink. In the CI run of that commit (a78515b) both configurations ended
+SIGNOFF PASS, with no wrong start at any corner, code 63 at ss_cold at
+436.4 to 441.5 MHz over the four seeds (9.1% over 400 MHz at worst) and
+464 uW at tt. The diode's Vsg at ss_cold, 1.08 V, code 63 is then 677 mV,
+which leaves the DAC units 0.40 V, and the largest code step is 1.97% at
+ff_cold (model).
+
+With the 12 um sink the largest code step also grew, to 1.81% at code 0 (model_steps bench,
 tt), above the 1.5% aimed for with the mirror change, because the DAC's
 base now carries more of the diode current. The plan's trim range allows
 2.1% at code 0, and every trimmed frequency of the run lies within 0.58%
@@ -619,3 +633,14 @@ minutes of run time: modes 41, trim 29, model 25, dac 10, core 8.6, drift
 flow 0.9. signoff/core.toml comes on top of this in CI. On the redrawn,
 faster core the model and modes runs shorten with the period, while the
 trim search takes three to five transients instead of two to four.
+
+On floorplan 7 with the 10-unit diode and the 3 um sink, the whole run of
+signoff/kamphase.toml took 22.1 minutes and 148 CPU minutes with eight at a
+time. `.ci/run` on a clean clone (both configurations, the rule script and
+the unit tests, empty HOME) then took 24.8 minutes and 158.7 CPU minutes
+(commit a2078d6, 12 um sink). The CI run of the final sizes (commit
+a78515b) took 26.5 minutes and 167.3 CPU minutes, with the corner sweep
+running at the lowest priority beside it for most of its length, so both
+figures carry some of that load. The 180 CPU minutes of a two-core machine
+leave about 13 minutes, less than the run-to-run spread of a fifth seen
+before, so the next cut should come before the next bench.
