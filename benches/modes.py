@@ -28,7 +28,7 @@ STEP = "20p"
 OPTIONS = ".option reltol=1e-3"
 
 # The snapshot start runs first, for a length planned from these frequencies, which lie about a
-# fifth below the slowest corner of the drawn core's extraction. A ring slower than its plan
+# fifth below the slowest corner of the slowest drawn core (floorplan 3). A ring slower than its plan
 # shows too few edges and counts as a wrong start. The other starts then run for SPARE_PERIODS
 # of the snapshot start's own period after 10 ns.
 PLANNING_HZ = {0: 160e6, 63: 280e6}

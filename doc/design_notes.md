@@ -419,7 +419,7 @@ under the slowest corner of the extraction (199 and 315 MHz at ss_cold,
 codes 0 and 63). A rerun of the modes bench at ss_cold gave no wrong start.
 
 `make typ` at its default code 11 stopped with four rising edges of ph0 in
-its 22 ns deck, since the present extracted core runs at 252 MHz there
+its 22 ns deck, since the extraction of floorplan 3 ran at 252 MHz there
 (tt). The deck now runs for 30 ns, which also covers code 0 at tt. The
 typical run is no CI bench, so this costs CI nothing.
 
@@ -574,8 +574,9 @@ smallest step under mismatch moved from 0.84 to 0.81 LSB.
 
 ### On the extraction
 
-Every bench of signoff/kamphase.toml now simulates the present drawn core's
-C-only extraction. CPU seconds (user and system) of single benches at tt,
+Every bench of signoff/kamphase.toml now simulates the drawn core's C-only
+extraction. CPU seconds (user and system) of single benches at tt, measured
+on floorplan 3 with the 11-unit diode,
 nominal, one run alone (`signoff sim signoff/kamphase.toml BENCH --corner
 tt --samples 0 -j 1`), against the same bench with `--schematic`, whose core
 carries no wiring at all and so runs faster (686 against 397 MHz at code
@@ -599,7 +600,7 @@ The model figure on the extraction includes about 25 s for a DAC table
 made on the whole core held by en low. A whole-circuit transient costs
 about 15% more a simulated nanosecond on the extraction (trim bench at
 10 ps), and the benches that plan their length in periods (model, modes)
-run longer on the present slow core.
+run longer on that slow core.
 
 The first whole run of signoff/kamphase.toml on the extraction (four at a
 time, beside other work on the machine) took 51 minutes and 190 CPU
