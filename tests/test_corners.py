@@ -117,8 +117,6 @@ def test_plan_skips_ci_points_and_keeps_mismatch():
 
 def test_plain_deck_header(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    if not (Path("/opt/pdk") / corners.MODELS).is_dir():
-        pytest.skip("the kit's models are not installed here")
     extraction = tmp_path / "core.spice"
     extraction.write_text(".subckt core ictl en ph0 ph1 ph2 ph3 ph4 vdd vss\n.ends\n")
     monkeypatch.setattr(corners, "CELLS", ["spice/bias.spice", "spice/dac.spice", str(extraction)])
@@ -149,8 +147,6 @@ def test_unknown_bench_fails():
 
 def test_plain_deck_without_extraction_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    if not (Path("/opt/pdk") / corners.MODELS).is_dir():
-        pytest.skip("the kit's models are not installed here")
     monkeypatch.setattr(corners, "CELLS", ["spice/bias.spice", "spice/dac.spice", str(tmp_path / "core.spice")])
     case = {case.name: case for case in corners.plan()}["core_slow_mos_fast_passives"]
     with pytest.raises(CornerError, match="core.spice is missing"):
