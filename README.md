@@ -175,6 +175,7 @@ signoff/pending, and CI accepts it.
 | benches/tester.py, benches/tester_tb.sv | the tester's read and code search, used by the counter bench and make trimtest |
 | benches/kamphase_test_tb.sv, benches/logic.py | the self-checking Icarus bench of rtl/kamphase_test.sv on the model, with its reset test, and its driver |
 | benches/curves.py | the datasheet's code-to-frequency plot |
+| benches/edges.py, benches/headroom.py | 20-80% rise and fall of each ring node in the ring benches' runs (`python3 benches/edges.py FOLDER`), and the pushing bench's decks rerun with stage 0's inner nodes for where the headroom goes (`python3 benches/headroom.py FOLDER`) |
 | signoff/ | sign-off configurations (whole circuit, drawn core), the locked limits and the pending list |
 | doc/datasheet.md | the datasheet |
 | doc/design_review.rst | review findings and what covers them |

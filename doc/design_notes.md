@@ -357,6 +357,83 @@ base now carries more of the diode current. The plan's trim range allows
 2.1% at code 0, and every trimmed frequency of the run lies within 0.58%
 of 400 MHz.
 
+### Where the headroom goes
+
+Run: `signoff sim signoff/kamphase.toml pushing --corner ss_cold,ff_cold
+--samples 0 -j 2` on the extraction of the committed core (floorplan 7,
+9-unit diode, 14 um sink, commit 9f87ebc), no mismatch. It trimmed to code
+27 at ss_cold (399.31 MHz; -7.64% at 1.08 V, +0.54% at 1.32 V) and code 18
+at ff_cold (398.56 MHz; +4.64%, -7.24%). `python3 benches/headroom.py
+build/edges_push` reran the bench's decks by hand at that code and at code
+63, with stage 0's inner nodes (x0_sp, x0_se, x0_ne, x0_sn) and the
+operating point of one 1u/0.5u unit of each starving device saved; the
+reruns repeat the bench's ring waveforms to the printed digits. Edges are
+20-80% (`benches/edges.py`), in ps, means over the bench's two measured
+periods. The slowest rise is always n3's, the slowest fall n2's (n4's at
+ff_cold, code 18, 1.2 and 1.32 V). Voltages are in mV, at stage 0
+(node n0). vdss is the PSP model's own saturation voltage, which the OSDI
+model gives in ngspice as `@n.xdut.xcore.x91.nsg13_lv_pmos[vdss]`. A DC
+sweep of one unit at the same Vsg puts the point where its current falls
+5% below its value at Vsd = 0.6 V at 308 to 312 mV in every row.
+
+At the top of a rise (n0 crossing 80% of vdd), with the share of the
+20-80% rise during which vdd - sp stays above vdss:
+
+| Corner | vdd | code | MHz | n0 rise, worst | n0 fall, worst | vdd - sp | sp - se | se - n0 | vdss | rise saturated |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1.08 | 27 | 368.8 | 495, 511 | 335, 349 | 99 | 59 | 59 | 192 | 0% |
+| ss_cold | 1.2 | 27 | 399.3 | 491, 506 | 362, 375 | 130 | 55 | 55 | 193 | 14% |
+| ss_cold | 1.32 | 27 | 401.5 | 517, 532 | 392, 403 | 164 | 50 | 50 | 194 | 93% |
+| ss_cold | 1.08 | 63 | 437.9 | 403, 417 | 239, 249 | 83 | 68 | 65 | 220 | 0% |
+| ss_cold | 1.2 | 63 | 506.3 | 376, 388 | 249, 259 | 110 | 66 | 63 | 222 | 0% |
+| ss_cold | 1.32 | 63 | 541.9 | 372, 384 | 266, 276 | 139 | 64 | 61 | 223 | 0% |
+| ff_cold | 1.08 | 18 | 417.0 | 501, 516 | 364, 376 | 135 | 40 | 41 | 185 | 84% |
+| ff_cold | 1.2 | 18 | 398.6 | 545, 560 | 401, 412 | 170 | 35 | 35 | 186 | 96% |
+| ff_cold | 1.32 | 18 | 369.7 | 593, 612 | 438, 450 | 202 | 32 | 30 | 188 | 100% |
+| ff_cold | 1.08 | 63 | 596.6 | 338, 349 | 225, 234 | 110 | 53 | 53 | 220 | 0% |
+| ff_cold | 1.2 | 63 | 617.9 | 343, 354 | 242, 250 | 139 | 51 | 50 | 222 | 26% |
+| ff_cold | 1.32 | 63 | 597.9 | 367, 378 | 264, 272 | 170 | 48 | 46 | 223 | 87% |
+
+At the peak pull-up current of a rise (uA, the 14 units, against the 14
+units saturated at Vsd = 0.6 V and the same Vsg), and at the bottom of a
+fall (n0 crossing 20% of vdd), with the share of the fall during which sn
+stays above the starving NMOS's vdss:
+
+| Corner | vdd | code | Ip peak / saturated | n0 at peak | vdd - sp | sp - se | se - n0 | vdss | n0 - ne | ne - sn | sn | vdss | fall saturated |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1.08 | 27 | 47.3 / 59.9 | 247 | 127 | 96 | 609 | 192 | 24 | 15 | 177 | 157 | 60% |
+| ss_cold | 1.2 | 27 | 54.1 / 60.6 | 231 | 189 | 101 | 679 | 193 | 17 | 12 | 211 | 159 | 77% |
+| ss_cold | 1.32 | 27 | 57.8 / 61.5 | 335 | 277 | 98 | 610 | 194 | 14 | 10 | 240 | 160 | 85% |
+| ss_cold | 1.08 | 63 | 57.2 / 86.6 | 200 | 103 | 107 | 671 | 220 | 41 | 20 | 154 | 176 | 0% |
+| ss_cold | 1.2 | 63 | 70.6 / 87.7 | 286 | 150 | 115 | 650 | 221 | 27 | 16 | 197 | 178 | 60% |
+| ss_cold | 1.32 | 63 | 79.8 / 89.0 | 280 | 210 | 121 | 708 | 223 | 21 | 14 | 229 | 179 | 75% |
+| ff_cold | 1.08 | 18 | 50.4 / 54.8 | 254 | 224 | 82 | 520 | 185 | 16 | 11 | 188 | 156 | 73% |
+| ff_cold | 1.2 | 18 | 53.4 / 56.2 | 313 | 311 | 78 | 498 | 186 | 14 | 10 | 216 | 158 | 84% |
+| ff_cold | 1.32 | 18 | 55.9 / 57.6 | 322 | 399 | 76 | 523 | 188 | 12 | 9 | 243 | 159 | 94% |
+| ff_cold | 1.08 | 63 | 74.1 / 89.3 | 277 | 159 | 101 | 543 | 220 | 27 | 17 | 172 | 180 | 46% |
+| ff_cold | 1.2 | 63 | 82.8 / 90.8 | 266 | 226 | 105 | 603 | 222 | 22 | 15 | 203 | 181 | 69% |
+| ff_cold | 1.32 | 63 | 87.7 / 92.4 | 320 | 310 | 103 | 587 | 223 | 19 | 14 | 232 | 183 | 81% |
+
+At ss_cold, 1.08 V, code 63 the starving PMOS never reaches its
+saturation voltage in a rise. At the peak current, 57.2 uA or 66% of what
+it gives saturated, it has 103 mV across it against a vdss of 220 mV, the
+enable 107 mV, and the two switches 671 mV with n0 still at 200 mV. The
+main switch's gate (n2) is low by then, so the switches run saturated
+with their sources at se, about 0.87 V: their gate drive sets the current,
+and se and sp ride up to within 0.21 V of vdd. At the top of the rise the
+216 mV left split 83, 68 and 65 mV. So the switches take the headroom,
+and the enable about 0.1 V of it at peak current. At the trimmed code the
+same holds at 1.08 V (0% of the rise saturated, 79% of the saturated
+current at peak), while at 1.32 V the starving PMOS is saturated for 93%
+of the rise at 94% of its current: the pull-up current at ss_cold grows
+with vdd, and the rise takes about 0.5 ns at every supply, where a
+saturated source would shorten it by a tenth at 1.08 V. At ff_cold the trimmed code keeps the starving PMOS saturated
+for 84 to 100% of the rise at 92 to 97% of its current, so the rise
+follows C x vdd / I and lengthens with vdd (501 to 593 ps on n0). The
+NMOS side loses at most 41 mV across its switch and 20 mV across its
+enable at the bottom of a fall, and its starving device stays above vdss
+for 46 to 94% of the fall, except at ss_cold, 1.08 V, code 63 (0%).
+
 ### Failures met in the redraw
 
 - **Band on Metal5 at a 1.2 um pitch.** Metal5 is thick, so each band
