@@ -13,6 +13,8 @@ CASES ?=
 TRIM ?= 27
 VDD ?= 1.2
 T ?= 27
+# cases or simulations run side by side by make corners and make trimtest, each ngspice single-threaded
+JOBS ?= 4
 
 .PHONY: all netlists check-netlists typ signoff signoff-test unit test rules corners layout layout-gds layout-png flow trimtest curves
 
@@ -86,12 +88,12 @@ rules:
 	$(PYTHON) layout/rules.py $(LAYOUT_GDS) --cell core
 
 # CORNER SWEEP
-# runs outside CI in about an hour of CPU, one simulation at a time
-# CASES runs some of them (see benches/corners.py --list)
+# runs outside CI in about two hours of CPU, JOBS cases at a time, each in its
+# own folder with one single-threaded ngspice; CASES runs some of them (see benches/corners.py --list)
 # the plain decks include the core's extraction, which signoff extract writes
 corners: layout-gds
 	$(SIGNOFF) extract signoff/core.toml core
-	$(PYTHON) benches/corners.py $(CASES)
+	$(PYTHON) benches/corners.py --jobs $(JOBS) $(CASES)
 
 # TEST LOGIC FLOW
 flow:
@@ -100,7 +102,6 @@ flow:
 # TESTER TRIM
 # simulates the model and trim benches at every corner (about 30 CPU minutes, JOBS at a time),
 # then plays the tester's code search on the model and the test logic
-JOBS ?= 4
 trimtest: layout-gds
 	$(PYTHON) benches/trimtest.py --jobs $(JOBS)
 

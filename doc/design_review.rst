@@ -7,8 +7,13 @@ review. Each finding below is kept with its fix and the bench or test that
 now covers it. Findings R1 to R10 come from the first review, S1 to S3 from
 the second, C1 to C7 from a review of the first transistor cut, which
 read its netlists and waveforms and tried the revised stage in transistor
-trial decks, and E1 to E5 from a review of the first drawn core, which read
-its extraction and ran the whole circuit on it. A part that is not built yet names the part that will carry the
+trial decks, E1 to E5 from a review of the first drawn core, which read
+its extraction and ran the whole circuit on it, and B1 to B13 from a review
+of two plans for the bias beyond the specification (the architecture,
+Beyond the specification): a regulated rail for the ring (B1 to B5) and a
+loop on vbp (B7 to B10). That review worked by hand analysis, and both plans
+were dropped; B6 concerns the present ring, and B11 to B13 are held for a
+rail that is ever built again. A part that is not built yet names the part that will carry the
 case, and the case stands in signoff/pending until then.
 
 .. list-table::
@@ -256,3 +261,133 @@ case, and the case stands in signoff/pending until then.
      - The bench hangs the five starving PMOS on ictl as kit devices, their
        drains at vdd as while en is low.
      - dac_settled at every corner with that load.
+   * - B1
+     - A rail loaded by the starved ring has no defined voltage. A
+       replica-compensated regulator sets its rail only where the load's
+       current follows the rail, while the ring and both diodes draw about
+       5 ictl whatever the rail, so the rail settles 50 to 400 mV off.
+     - high
+     - No regulated rail for the ring.
+     - Dropped: by hand analysis, a replica tracks only a load whose current
+       follows the rail, and the starved ring's is set by ictl. No rail was
+       built, so no bench applies.
+   * - B2
+     - en steps a rail's load. With en low the ring draws nothing, so a
+       regulator sourcing 170 uA lifts a 10 pF rail by about 17 mV/ns; after
+       en the rail decays over 35 to 70 ns while the trim bench reads at 5
+       to 12 ns, +5% off at ss_cold and -12% at ff_cold.
+     - high
+     - As B1. Whatever sets the supply coefficient feeds ictl, which en
+       does not switch.
+     - Dropped with the rail: the hand estimate put the read 5 to 12% off
+       after en. startup bench at every corner, codes 0 and 63.
+   * - B3
+     - A resistor reference lands above the supply. iref times rppd spreads
+       10% (234, 260 and 286 ohm a square at bcs, typical and wcs), and the
+       ss corners take wcs, so a 1.0 V set point becomes 1.10 V at ss, over
+       the 1.08 V supply.
+     - high
+     - As B1. A resistor in a supply coefficient sets a current from a
+       fraction of vdd, and its 10% spread moves only the coefficient's
+       strength, which the corners judge.
+     - Dropped with the rail: by hand, the resistor's spread puts the set
+       point over the supply at ss. pushing rows at every corner, with wcs
+       at ss and bcs at ff.
+   * - B4
+     - A 1.0 V rail costs the DAC its headroom and ss_cold its speed: ictl
+       would sit at 0.32 V at ss_cold, code 63, under the 0.35 V budget, and
+       code 63 near 405 to 413 MHz for the worst seed.
+     - high
+     - ictl keeps ending in the PMOS diode on vdd, which drives vbp.
+     - Dropped with the rail: by hand, the rail leaves the DAC units under
+       their budget. The DAC rows at ss_cold, and trim.f63_mhz of every
+       trim sample at ss_cold at least 420 MHz.
+   * - B5
+     - Taking the enable out of the stacks breaks a row: a shared 50 um
+       header drops about 10 mV at code 63, taking about 13% off Ip, and
+       pulling the starving gates off with en low leaves 0.4 pF to
+       recharge, so start-up at ss_cold, code 0 reaches 19 to 22 ns against
+       20.
+     - high
+     - The enable stays in each stage's stack and is widened instead.
+     - Dropped: the hand estimate of the header drop and the gate recharge
+       broke the start-up row. startup bench, skew_gain and
+       modes_wrong_starts at every corner.
+   * - B6
+     - At ss the frequency hardly follows Ip: +50% Ip gave +6.6% frequency
+       (slope 0.16), and a loop would need Ip/In near 1.19, past the order's
+       break near 1.1.
+     - high
+     - Enable and switches widened until the stack above the starving
+       device drops at most about 0.1 V at ss_cold, 1.08 V, code 63, so Ip
+       sets the rise.
+     - The ring-node rise time at ss_cold growing with vdd (design notes,
+       Where the headroom goes, to be recorded with the starved stack), and
+       the pushing rows at every corner.
+   * - B7
+     - A loop on vbp has about 7 degrees of phase margin: the replica node
+       has a pole near 30 MHz and a gain of about 30, and an amplifier on
+       0.4 pF crosses near 240 MHz. At ss the crossover moves thirtyfold.
+     - high
+     - No loop on vbp; the diode drives it.
+     - Dropped: the hand estimate gave about 7 degrees of margin, moving
+       with the corner. No loop was built, so no bench applies.
+   * - B8
+     - A slow bias loop leaves vbp unsettled after en: 6 to 8 fC a stage
+       moves a 0.4 pF vbp by 15 to 35 mV. The diode restores it in about
+       1 ns, a compensated loop in 0.1 to several us.
+     - high
+     - The diode keeps driving vbp.
+     - Dropped: by hand, a loop settles a hundred to a thousand times slower
+       than the diode. The trim bench's frequency against a run read after
+       more periods, once at ss_cold and ff_cold: to be recorded.
+   * - B9
+     - A replica of the pull-up is the wrong copy: a one-switch replica
+       reads about 75 mV less headroom than the ring, and at 1/5 to 1/8 of
+       a stage the devices shrink to 0.19 to 0.4 um with 15 to 40% sigma in
+       Ip.
+     - high
+     - No replica of the pull-up. Every device that sets a share of ictl is
+       drawn at the mirror's unit size or larger.
+     - Dropped: by hand, a replica misreads the headroom and a scaled copy
+       spreads too far. The mismatch rows at every corner.
+   * - B10
+     - An amplifier has no output range at 1.08 V: vbp must go below 0.40 V
+       at ss_cold, code 63, and a folded or second stage with a stronger
+       sink would take 487 to 508 uW at tt against 500.
+     - medium
+     - No amplifier on vbp. The stronger sink's current is measured against
+       the power row.
+     - Dropped: by hand, no stage fits both the range and the power budget.
+       power row at tt.
+   * - B11
+     - At 1.08 V with wcs no rail level fits: the rail sags 7 to 8%, the DAC
+       keeps 0.26 to 0.29 V, and code 63 at ss_cold gives 393 to 407 MHz.
+     - high
+     - Held, for a rail that is ever built: the DAC sinks from a diode on
+       vdd copied onto the rail's diode, the rail near 0.9 V, and the stage
+       shown fast enough there at ss_cold before the rail is built.
+     - none yet
+   * - B12
+     - A resistor set point crosses the MOS corners: slow devices with bcs
+       resistors give a 0.85 V rail and code 63 near 350 to 370 MHz.
+     - high
+     - Held, for a rail with a resistor set point: a trim window budgeted
+       for resistor corners crossed with MOS corners, or a coarse tap of its
+       own.
+     - none yet
+   * - B13
+     - The rail moves for hundreds of nanoseconds after en: a 10 to 20 uA
+       step and a loop crossing at 1 to 4 MHz leave the clock 0.5 to 3% off
+       at 20 ns.
+     - high
+     - Held, for a regulated rail: a pole-split loop crossing at tens of
+       MHz, a dummy load within a few uA, and a row comparing the frequency
+       20 ns after en with the settled one.
+     - none yet
+
+The same review also noted that the ring's swing rows would need judging
+against the ring's own rail if the ring ever left vdd, that the
+calibration register must survive the test block's reset, and that a
+stopped ring must not let the code search return code 63 silently. These
+belong to later calibration work.

@@ -87,10 +87,16 @@ the extraction with
     python3 layout/node_table.py build/extracted/core.spice
 
 `make corners` sweeps process, supply and temperature with fixed-seed
-mismatch and runs the crossings outside CI, about an hour of CPU, and
+mismatch, runs the crossings and runs the pushing bench with four mismatch
+samples at each of the four corners outside CI, about two CPU hours, and
 writes build/corners/corners.md (doc/corners.md holds the recorded run).
-Its plain decks include the core's extraction, which the target writes
-first with `signoff extract`.
+Each sample's supply pushing is judged there against the sweep's own
+target of -6 to +6%, on top of the locked rows' 8%. JOBS cases run side by
+side (default 4, `make corners JOBS=2`), each in its own folder with one
+single-threaded ngspice, and CASES runs some of them by name
+(`benches/corners.py --list`). A run that fails is a miss of its case. Its
+plain decks include the core's extraction, which the target writes first
+with `signoff extract`.
 
     make trimtest
 

@@ -10,6 +10,32 @@ cases passed. trim_ss_1.32V_-20C failed: in its mismatch sample 1 ngspice stoppe
 run again and stands as a miss of the sweep. The table was written from the saved results of the six groups by the script's report
 function, and the text below it is the script's own output.
 
+Since that run the script also runs the pushing bench with four mismatch samples at tt, ss_hot,
+ss_cold and ff_cold (pushing_tt to pushing_ff_cold, about 60 CPU minutes of the 124 that
+`benches/corners.py --list` now plans), records each run's low_pct and high_pct in a table of its
+own and judges every run against -6 to +6%, a target of the sweep alone on top of the locked 8%.
+It runs JOBS cases side by side (`make corners JOBS=4`), and a run that fails is recorded as a miss
+of its case with the run's own error, the other runs' figures standing. The final sweep on the
+redrawn core replaces the table below; until then it is the a78515b run above, without the pushing
+cases. Two cases were run with the new script on 2026-12-26 (`make corners JOBS=2
+CASES="pushing_tt trim_ss_1.32V_-20C"`, same circuit as a78515b):
+
+- trim_ss_1.32V_-20C, the miss above, rerun: still a miss. Sample 1 again stopped at code 27 with
+  "Transient op failed, timestep too small" (ngspice: initial timepoint, trouble with node irefs)
+  after codes 63, 0 and 28 (540.13, 274.78 and 403.70 MHz), and the nominal run and sample 2
+  again trimmed to 401.47 and 398.13 MHz, both at code 27, so the failure repeats with the fixed
+  seed.
+  The other rows are met on the two runs that finished; 494 CPU s.
+- pushing_tt: met, 886 CPU s. Each run, as the script's table gives it:
+
+| Case | Run | Code | f at 1.2 V, MHz | low_pct | high_pct | Against +-6% |
+|---|---|---|---|---|---|---|
+| pushing_tt | nominal | 19 | 398.1 | -0.06145 | -4.774 | met |
+| pushing_tt | sample 1 | 20 | 400.9 | -0.1422 | -4.767 | met |
+| pushing_tt | sample 2 | 20 | 400 | -0.1862 | -4.719 | met |
+| pushing_tt | sample 3 | 19 | 399.2 | 0.2981 | -5.103 | met |
+| pushing_tt | sample 4 | 19 | 399.9 | -0.1255 | -4.659 | met |
+
 Figures are from the schematics of the bias and the DAC with the C-only extraction of the drawn core, made by `make corners` outside CI. Each case runs one ngspice at a time. The points that `signoff run` already holds in CI (tt, ss_hot, ss_cold and ff_cold) are not run again. A row that the specification gives at typical alone is judged only at tt, 1.2 V, 27 C, and stretch rows are left out.
 
 | Case | Purpose | Run by | Command | Figures | Result | CPU s |
