@@ -71,6 +71,7 @@ class Run:
     ring_high_min: float
     power: float
     power_bias: float
+    rise: float = 0.0           # slowest ring node's mean 20-80% rise
 
 
 # SETTINGS
@@ -219,6 +220,11 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
     if not 0 < bias < power:
         raise MeasureError(f"{name}: bias power {bias:.1f} uW does not fit a running power of {power:.1f} uW")
 
+    # imported here because edges.py reads this module's vector names
+    import edges
+    rise_times, _ = edges.edge_times(times, {node: vectors[node] for node in RING_NODES}, vsup,
+                                     start, stop, minimum=MEASURE_PERIODS)
+
     run = Run(
         name=name,
         code=code,
@@ -229,6 +235,7 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
         ring_high_min=ring_high_min,
         power=power,
         power_bias=bias,
+        rise=edges.slowest(rise_times)[1],
     )
     report(f"{name}: {run.frequency / 1e6:.2f} MHz, phase error {run.phase_error:.3f}%, "
            f"swing {run.swing_min:.1f}%, ring nodes {run.ring_low_max:.1f} to {run.ring_high_min:.1f}%, "
@@ -355,6 +362,12 @@ def bench_pushing(simulator):
     figure("f_nominal_mhz", best.frequency / 1e6)
     figure("low_pct", (low.frequency / best.frequency - 1) * 100)
     figure("high_pct", (high.frequency / best.frequency - 1) * 100)
+    # a starved pull-up rises slower at a higher supply, a resistive one does not
+    for label, run in (("low", low), ("nominal", best), ("high", high)):
+        if not run.rise > 0:
+            raise MeasureError(f"{run.name}: no ring-node rise time")
+        figure(f"rise_{label}_ps", run.rise * 1e12)
+    figure("rise_growth_pct", (high.rise / low.rise - 1) * 100)
 
 
 def bench_drift(simulator):

@@ -211,3 +211,42 @@ def test_search_interpolates_inside_the_bracket(reverse):
 def test_search_on_a_curve_that_does_not_rise_fails(pairs, reverse):
     with pytest.raises(ring.BenchError, match="frequency falls with code"):
         ring.search(refuse, runs_in_order(pairs, reverse))
+
+
+# PUSHING FIGURES
+
+class SupplySimulator(FakeSimulator):
+    """Frequency and slowest ring rise set by the supply."""
+
+    def __init__(self, rises, pushing):
+        super().__init__(400e6 / 69)
+        self.rises = rises
+        self.pushing = pushing
+
+    def run(self, code, vsup, temp=None, tag="", expected=None):
+        run = super().run(code, vsup, temp, tag, expected)
+        run.frequency *= self.pushing[vsup]
+        run.rise = self.rises[vsup]
+        return run
+
+
+def pushing_figures(capsys, rises, pushing):
+    ring.bench_pushing(SupplySimulator(rises, pushing))
+    printed = capsys.readouterr().out.splitlines()
+    return {name: float(value) for name, value in (line.split(" = ") for line in printed)}
+
+
+@pytest.mark.parametrize("rises, growth", [({1.08: 500e-12, 1.2: 550e-12, 1.32: 600e-12}, 20.0),
+                                           ({1.08: 600e-12, 1.2: 550e-12, 1.32: 500e-12}, -16.667)])
+def test_pushing_rise_growth_known_answer(capsys, rises, growth):
+    figures = pushing_figures(capsys, rises, {1.08: 0.96, 1.2: 1.0, 1.32: 1.02})
+    assert figures["rise_growth_pct"] == pytest.approx(growth, abs=0.01)
+    assert figures["rise_low_ps"] == pytest.approx(rises[1.08] * 1e12)
+    assert figures["rise_high_ps"] == pytest.approx(rises[1.32] * 1e12)
+    assert figures["low_pct"] == pytest.approx(-4.0, abs=1e-6)
+    assert figures["high_pct"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_pushing_without_a_rise_fails(capsys):
+    with pytest.raises(ring.MeasureError, match="rise"):
+        pushing_figures(capsys, {1.08: 0.0, 1.2: 500e-12, 1.32: 500e-12}, {1.08: 1.0, 1.2: 1.0, 1.32: 1.0})
