@@ -221,9 +221,9 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
         raise MeasureError(f"{name}: bias power {bias:.1f} uW does not fit a running power of {power:.1f} uW")
 
     # imported here because edges.py reads this module's vector names
-    import edges
-    rise_times, _ = edges.edge_times(times, {node: vectors[node] for node in RING_NODES}, vsup,
-                                     start, stop, minimum=MEASURE_PERIODS)
+    import edges as node_edges
+    rise_times, _ = node_edges.edge_times(times, {node: vectors[node] for node in RING_NODES}, vsup,
+                                          start, stop, minimum=MEASURE_PERIODS)
 
     run = Run(
         name=name,
@@ -235,7 +235,7 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
         ring_high_min=ring_high_min,
         power=power,
         power_bias=bias,
-        rise=edges.slowest(rise_times)[1],
+        rise=node_edges.slowest(rise_times)[1],
     )
     report(f"{name}: {run.frequency / 1e6:.2f} MHz, phase error {run.phase_error:.3f}%, "
            f"swing {run.swing_min:.1f}%, ring nodes {run.ring_low_max:.1f} to {run.ring_high_min:.1f}%, "
