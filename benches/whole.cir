@@ -44,14 +44,18 @@ Xdut iref en trim0 trim1 trim2 trim3 trim4 trim5 ph0 ph1 ph2 ph3 ph4 vdd 0 kamph
 
 * PHASE LOADS
 * every phase clocks one flop over 150 um of wire; ph0 also clocks the test block
+* The flops are reset through the operating point, whose latches otherwise may settle
+* mid-rail and draw about 70 uA until the ring clocks them, which the bias share reads.
+Vrst rstp 0 pwl(0 {vsup} 0.2n {vsup} 0.25n 0)
+Xrst rstb rstp vdd 0 sg13g2_inv_1
 Cw0 ph0 0 15f
 Cw1 ph1 0 15f
 Cw2 ph2 0 15f
 Cw3 ph3 0 15f
 Cw4 ph4 0 15f
-Xf0 q0 ph0 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf1 q1 ph1 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf2 q2 ph2 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf3 q3 ph3 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xf4 q4 ph4 0 vdd vdd 0 sg13g2_dfrbpq_1
-Xtest qt ph0 0 vdd vdd 0 sg13g2_dfrbpq_1
+Xf0 q0 ph0 0 rstb vdd 0 sg13g2_dfrbpq_1
+Xf1 q1 ph1 0 rstb vdd 0 sg13g2_dfrbpq_1
+Xf2 q2 ph2 0 rstb vdd 0 sg13g2_dfrbpq_1
+Xf3 q3 ph3 0 rstb vdd 0 sg13g2_dfrbpq_1
+Xf4 q4 ph4 0 rstb vdd 0 sg13g2_dfrbpq_1
+Xtest qt ph0 0 rstb vdd 0 sg13g2_dfrbpq_1

@@ -1,25 +1,25 @@
 # DEVICE SIZES
 # one line a schematic device of spice/core.spice: total w, l and finger count
 set sizes {
-    XMPD  pmos 9    0.5  9
+    XMPD  pmos 10   0.5  10
     XMPM  pmos 8    0.5  8
     XMND  nmos 4    0.5  4
-    XMSC  nmos 0.15 14   1
+    XMSC  nmos 0.15 3.5  1
     XMEN1 nmos 0.5  0.13 1
     XMEP1 pmos 1    0.13 1
     XMEN2 nmos 0.5  0.13 1
     XMEP2 pmos 1    0.13 1
     XMPS  pmos 14   0.5  14
-    XMPE  pmos 2    0.13 1
-    XMPW  pmos 1.5  0.13 1
-    XMPA  pmos 1.5  0.13 1
+    XMPE  pmos 6    0.13 1
+    XMPW  pmos 2.5  0.13 1
+    XMPA  pmos 2.5  0.13 1
     XMNW  nmos 3    0.13 1
     XMNE  nmos 4    0.13 1
     XMNS  nmos 8    0.5  8
     XMH   pmos 0.3  0.13 1
     XML   nmos 0.3  0.13 1
-    XMN1  nmos 1    0.26 1
-    XMP1  pmos 1.5  0.26 1
+    XMN1  nmos 0.5  0.26 1
+    XMP1  pmos 0.75 0.26 1
     XMN2  nmos 1    0.13 1
     XMP2  pmos 2    0.13 1
 }

@@ -6,13 +6,13 @@
 * gates the main PMOS switch, which turns on 2T/10 before in_n falls. Both PMOS switches share
 * one starving device, so the pull-up current is Ip whichever of them conducts.
 .subckt nsd_stage in_n in_p out vbp vbn en_p en_n vdd vss
-XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 9-unit diode, Ip = 14/9 ictl
-XMPE se en_p sp vdd sg13_lv_pmos w=2u l=0.13u ng=1     $ enable
-XMPW out in_p se vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ main switch, wide enough that the nodes reach the rails at ss, 1.08 V, code 63
-XMPA out in_n se vdd sg13_lv_pmos w=1.5u l=0.13u ng=1  $ second switch, same size, so no state of the ring is static
+XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 10-unit diode, Ip = 14/10 of the diode current
+XMPE se en_p sp vdd sg13_lv_pmos w=6u l=0.13u ng=1     $ enable, wide so the starving device sets the rise at ss, 1.08 V
+XMPW out in_p se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ main switch, 2.5u leaves the starving device saturated at ss, 1.08 V, code 63
+XMPA out in_n se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ second switch, same size, so no state of the ring is static
 XMNW out in_n ne vss sg13_lv_nmos w=3u l=0.13u ng=1    $ In stays starving-limited at ss, 1.08 V, code 63
 XMNE ne en_n sn vss sg13_lv_nmos w=4u l=0.13u ng=1     $ enable
-XMNS sn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8      $ 8 units against the 4-unit vbn diode, In = 16/9 ictl, Ip/In = 0.875
+XMNS sn vbn vss vss sg13_lv_nmos w=8u l=0.5u ng=8      $ 8 units against the 4-unit vbn diode, In = 16/10 of the diode current, Ip/In = 0.875
 .ends nsd_stage
 
 * SNAPSHOT HOLD
@@ -25,8 +25,8 @@ XML node gate_n vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * PHASE BUFFER
 .subckt phase_buffer in out vdd vss
-XMN1 mid in vss vss sg13_lv_nmos w=1u l=0.26u ng=1     $ threshold mismatch over the node's slow edge is phase error
-XMP1 mid in vdd vdd sg13_lv_pmos w=1.5u l=0.26u ng=1
+XMN1 mid in vss vss sg13_lv_nmos w=0.5u l=0.26u ng=1   $ threshold mismatch over the node's slow edge is phase error
+XMP1 mid in vdd vdd sg13_lv_pmos w=0.75u l=0.26u ng=1  $ half the earlier gate, which loaded every ring node and drew through its slow edges
 XMN2 out mid vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ drives two flop clock pins and 15 fF of wire
 XMP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 .ends phase_buffer
@@ -34,15 +34,15 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * BIAS
 * the starving devices repeat the diodes' unit (1u/0.5u a finger), so Ip/In is set by counts
 .subckt core_bias vbp vbn vdd vss
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=9u l=0.5u ng=9      $ 9 units for the drawn core's wiring, Vsg 677 mV at code 63, ss, -20 C, 1.08 V, which leaves the DAC 0.40 V
-XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/9 ictl into the NMOS diode
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 units put ff_cold, 1.32 V at code 9 and ss_cold, 1.08 V at code 24
+XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/10 of the diode current into the NMOS diode
 XMND vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 
 * SUPPLY COEFFICIENT
 * A triode sink on vbp draws more with vdd (gate and drain both follow it), so the diode
 * current rises with vdd against the ring's 1/vdd at a fixed current.
 * It acts on ictl, so Ip and In move together and their ratio stays set by counts.
-XMSC vbp vdd vss vss sg13_lv_nmos w=0.15u l=14u ng=1    $ weak, as the drawn ring itself slows at 1.08 V at ss (pushing bench, extracted)
+XMSC vbp vdd vss vss sg13_lv_nmos w=0.15u l=3.5u ng=1   $ sized on the starved ring, pushing bench on the extraction at four corners
 .ends core_bias
 
 .subckt core ictl en ph0 ph1 ph2 ph3 ph4 vdd vss
