@@ -10,7 +10,7 @@ set sizes {
     XMEN2 nmos 0.5  0.13 1
     XMEP2 pmos 1    0.13 1
     XMPS  pmos 14   0.5  14
-    XMPE  pmos 6    0.13 1
+    XMPE  pmos 4    0.13 1
     XMPW  pmos 2.5  0.13 1
     XMPA  pmos 2.5  0.13 1
     XMNW  nmos 3    0.13 1

@@ -7,7 +7,7 @@
 * one starving device, so the pull-up current is Ip whichever of them conducts.
 .subckt nsd_stage in_n in_p out vbp vbn en_p en_n vdd vss
 XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 10-unit diode, Ip = 14/10 of the diode current
-XMPE se en_p sp vdd sg13_lv_pmos w=6u l=0.13u ng=1     $ enable, wide so the starving device sets the rise at ss, 1.08 V
+XMPE se en_p sp vdd sg13_lv_pmos w=4u l=0.13u ng=1     $ enable, wide for the rise at ss, 1.08 V, narrow for the charge that it stores
 XMPW out in_p se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ main switch, 2.5u leaves the starving device saturated at ss, 1.08 V, code 63
 XMPA out in_n se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ second switch, same size, so no state of the ring is static
 XMNW out in_n ne vss sg13_lv_nmos w=3u l=0.13u ng=1    $ In stays starving-limited at ss, 1.08 V, code 63
