@@ -434,6 +434,92 @@ NMOS side loses at most 41 mV across its switch and 20 mV across its
 enable at the bottom of a fall, and its starving device stays above vdss
 for 46 to 94% of the fall, except at ss_cold, 1.08 V, code 63 (0%).
 
+### Starved stack
+
+The enable and both PMOS switches were widened until the starving PMOS sets
+the rise at ss_cold, and the supply sink was sized again on that ring. Each
+trial below was drawn by layout/core.tcl with the sizes in both the script
+and spice/core.spice, passed DRC and LVS in `signoff run
+signoff/core.toml --only drc,lvs`, and ran the pushing and trim benches on
+its own extraction (`signoff sim signoff/kamphase.toml pushing,trim
+--samples 0`, no mismatch). Pushing is given as the change at 1.08 V and
+at 1.32 V from the 1.2 V frequency in %, the codes are those that the
+pushing bench trims to at 1.2 V (ss_cold, ff_cold, tt), and power is the
+trim bench's at tt. The buffer input is the first inverter of each phase
+buffer (NMOS and PMOS width at one length).
+
+| Trial | Enable | Switches | Buffer input | Sink | Diode | ss_cold | ff_cold | tt | ss_hot | Codes | f63 ss_cold (MHz) | Power tt (uW) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 6u | 3.5u | 1u/1.5u, 0.26 | 14 um | 9 | -1.13, -1.44 | +6.34, -8.51 | +3.51, -6.32 | -0.04, -3.85 | 40, 34, 34 | | |
+| 2 | 6u | 3.5u | 1u/1.5u, 0.26 | 1 um | 9 | -7.13, +5.18 | -3.12, +0.62 | -3.79, +1.35 | -4.65, +1.75 | 10, 0, 1 | | |
+| 3 | 6u | 3.5u | 1u/1.5u, 0.26 | 2 um | 9 | -4.27, +2.11 | +1.27, -3.62 | -0.17, -2.42 | -2.35, -0.98 | 24, 11, 17 | 493.2 | 538.9 |
+| 4 | 6u | 2.5u | 1u/1.5u, 0.26 | 2 um | 9 | -5.33, +3.42 | -0.15, -2.48 | -1.49, -1.11 | | 13, 0, 6 | 527.3 | 506.5 |
+| 5 | 6u | 3.5u | 1u/1.5u, 0.13 | 2 um | 9 | -5.25, +3.21 | +0.56, -3.79 | -0.80, -1.89 | | 14, 1, 8 | 530.0 | 517.8 |
+| 6 | 6u | 3u | 1u/1.5u, 0.13 | 2.5 um | 9 | -5.09, +3.26 | +0.99, -4.52 | -0.66, -2.09 | | 12, 0, 5 | 545.1 | 495.6 |
+| 7 | 6u | 2.5u | 1u/1.5u, 0.13 | 3 um | 10 | -4.89, +3.38 | +1.33, -5.26 | -0.63, -2.06 | | 16, 5, 9 | 528.9 | 483.7 |
+| 8 | 6u | 3.5u | 0.7u/1.05u, 0.36 | 2.5 um | 9 | -3.59, +1.39 | +1.79, -4.35 | +0.55, -2.65 | | 26, 14, 20 | 489.2 | 533.5 |
+| 9 | 6u | 3.5u | 0.5u/0.75u, 0.26 | 2.5 um | 9 | -4.44, +2.75 | +0.46, -3.53 | -0.61, -1.46 | | 18, 5, 11 | 518.5 | 504.4 |
+| 10 | 6u | 2.5u | 0.5u/0.75u, 0.26 | 2 um | 11 | -5.67, +4.59 | -1.67, -1.73 | -2.47, +0.84 | | 19, 2, 10 | 505.0 | 479.0 |
+| 11 | 6u | 2.5u | 0.5u/0.75u, 0.26 | 2.5 um | 10 | -5.31, +4.18 | -1.00, -2.41 | -1.96, +0.35 | | 15, 0, 7 | 527.7 | 476.9 |
+| 12 | 6u | 3u | 0.5u/0.75u, 0.26 | 2 um | 10 | -5.36, +3.92 | -1.03, -2.21 | -1.82, -0.08 | | 18, 2, 9 | 513.5 | 490.7 |
+| 13 | 6u | 3u | 0.5u/0.75u, 0.26 | 4 um | 10 | -3.50, +1.98 | +1.97, -5.28 | +0.35, -2.43 | -2.07, -0.86 | 26, 15, 19 | 497.3 | 493.9 |
+| 14 | 6u | 2.5u | 0.5u/0.75u, 0.26 | 3.5 um | 10 | -4.40, +3.21 | +0.47, -3.97 | -0.92, -0.89 | -3.00, +0.51 | 19, 6, 11 | 520.3 | 474.9 |
+| 15 | 4u | 2.5u | 0.5u/0.75u, 0.26 | 3.5 um | 10 | -3.88, +1.93 | +1.68, -4.78 | +0.18, -2.37 | -2.56, -0.89 | 22, 11, 15 | 501.8 | 474.8 |
+| 16 | 3u | 2u | 0.5u/0.75u, 0.26 | 3.5 um | 10 | -4.79, +2.22 | +1.28, -4.28 | | | 18, 6, | | |
+
+Trial 15 is the committed stage. The core before this work (2u enable,
+1.5u switches, 1u/1.5u buffer input at 0.26 um, 14 um sink, 9-unit diode)
+gave -7.64 and +0.54% at ss_cold and +4.64 and -7.24% at ff_cold. Two more
+trials on trial 14 were not kept. A diode-connected sink (0.15u/0.5u, gate
+on ictl) put ff_cold at code 0 and pushing at -8.23 and +7.30% there, with
+-4.87 and +6.35% at ss_cold. NMOS switches of 4u with 6u enables raised the
+ring's low level (9.2% of vdd at ff_cold) and power at tt (503.7 uW).
+
+- **The ring is starved at ss_cold.** With the 14 um sink of the committed
+  core, trial 1 left ss_cold almost flat (-1.13 and -1.44%) while ff_cold
+  fell as 1/vdd, so the ring no longer slows at 1.08 V through its stack.
+  In trial 14 the slowest ring node rises in 509, 566 and 619 ps at 1.08,
+  1.2 and 1.32 V at ss_cold (+21.7%) and in 650, 758 and 911 ps at ff_cold
+  (+40.1%), from the pushing bench's rise figures. Trial 15 gives 493,
+  541 and 586 ps at ss_cold (+18.7%) and 586, 641 and 731 ps at ff_cold
+  (+24.8%).
+- **One sink sets the balance of ss_cold against ff_cold.** A stronger sink
+  moves ss_cold at 1.08 V down and ff_cold at 1.32 V up. The sum of the two
+  figures ran from -6.5 to -10.2% over the trials and is -8.4% in trial 14.
+  Only trial 2 came near the -6% that the stretch row's 3% at both ends
+  needs, and there ss_cold fell to -7.13% and ff_cold trimmed at code 0. So
+  the stretch row stays out of reach with one sink on ictl.
+- **Short buffer inputs cost pushing.** The 1u/1.5u buffer input at 0.13 um
+  (trials 5 to 7) put that sum at -9.0 to -10.2%, against -7.9% for the
+  same switches and sink with the input at 0.26 um (trials 3 and 9). The
+  buffer input went to 0.5u/0.75u at 0.26 um, half the earlier gate, and
+  trial 9 drew 504 uW against 539 uW for trial 3.
+- **Switch width is power.** Each 0.5 um of the two PMOS switches added
+  about 10 to 20 uW at tt (trials 10 and 12, 5 and 6), through the gate and
+  drain load on every ring node. Trials 3, 8 and 9 met pushing but missed
+  the 500 uW row.
+- **Strong sinks empty the trim range at ff_cold.** The sink's current adds
+  to the DAC's base current, and it is strongest at ff. Trials 2, 4, 6 and
+  11 trimmed ff_cold at code 0 or 1 at 1.2 V, so the diode went to 10 units
+  and the sink to 3.5 um.
+- **Wrong starts with a 6 um enable.** The whole run of signoff/kamphase.toml
+  on trial 14 found three wrong starts at tt, code 0 (1 1 1 1 0, 1 1 1 0 1
+  and 1 1 0 1 1 still in a fast mode at 10 ns, spacing error 4.1 to 9.5% of
+  T) and eight dead starts at ff_cold, code 0 (no n0 rise after 10 ns). The
+  core bench gave a head start of 28.7% of vdd at tt, against 19.8% on the
+  core before, from the charge that the wider enable and switches store on
+  sp and se. With a 4 um enable (trial 15) and with a 3 um enable and 2 um
+  switches (trial 16) the modes bench found no wrong start at tt and
+  ff_cold (`signoff sim ... modes`, extracted). The enable went to 4 um,
+  which keeps the pushing of trial 14 and a head start of 26.2% at tt.
+- **Enable at 7 and 8 um.** Both failed LU.a in the kit's DRC, because the
+  taller enable device moves the switch row's well tie too far from the
+  devices. The enable stays at 6 um.
+
+At ss_cold, 1.08 V, code 63 the stack above the starving device drops
+about 0.1 V at the top of a rise (`benches/headroom.py`, see the final
+figures below), against 0.13 V (68 and 65 mV) before.
+
 ### Failures met in the redraw
 
 - **Band on Metal5 at a 1.2 um pitch.** Metal5 is thick, so each band
