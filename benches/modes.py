@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from ring import BenchError, environment, figure, library_lines, report, simulate  # noqa: E402
+from ring import BenchError, environment, figure, halted_transient, library_lines, report, simulate  # noqa: E402
 
 CURRENTS = {0: 24e-6, 63: 55.5e-6}     # control current at codes 0 and 63
 STATES = range(32)                      # bit k is the starting level of node k
@@ -49,7 +49,10 @@ def deck(libraries, name, vsup, current, state, stop):
         f".ic {levels}",
         ".control",
         "save " + " ".join(VECTORS),
-        f"tran {STEP} {stop * 1e9:.1f}n",
+    ]
+    # the run halts at the n0 rise that ends the judged periods, or runs on to stop
+    lines += halted_transient(STEP, stop, None, VECTORS[0], vsup / 2, JUDGED_AFTER, JUDGED_PERIODS + 1)
+    lines += [
         f"wrdata {name}.dat " + " ".join(VECTORS),
         ".endc",
         ".end",
@@ -86,7 +89,7 @@ def run_code(folder, libraries, vsup, code):
         name = f"modes_code{code}_state{state:02d}"
         text = deck(libraries, name, vsup, current, state, stop)
         began = time.monotonic()
-        time_axis, vectors = simulate(folder, name, text, NODES, stop)
+        time_axis, vectors = simulate(folder, name, text, NODES, stop, halts=True)
         nodes = [vectors[node] for node in NODES]
         right, detail = judge(time_axis, nodes, vsup)
         report(f"code {code}, n0..n4 = {state_label(state)}: {'right' if right else 'WRONG'}, "

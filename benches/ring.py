@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -39,6 +40,7 @@ BIAS_WINDOW = (0.5e-9, 1.8e-9)
 SETTLE_PERIODS = 2
 MEASURE_PERIODS = 2
 SPARE_PERIODS = 1.75            # first edge comes 1.25 periods after enable, plus margin
+ENABLE_GUARD = 0.1e-9           # edges are counted from this long after the enable step
 
 # The first run of a search has no frequency to go by, so its length is planned from this
 # code 0 frequency scaled by (48 + code). It lies a third below tt, the slowest corner that
@@ -71,6 +73,7 @@ class Run:
     ring_high_min: float
     power: float
     power_bias: float
+    spacing: tuple = ()         # mean spacing deviation of ph1, ph2, ph3, ph4 and ph0, % of T
 
 
 # SETTINGS
@@ -126,10 +129,10 @@ class Simulator:
         if temp is not None:
             # A later .temp replaces the one in the header.
             lines.append(f".temp {temp:g}")
+        lines += [".control", "save " + " ".join(VECTORS)]
+        lines += halted_transient(STEP, stop, OUTPUT_FROM, "v(ph0)", vsup / 2, ENABLE_AT + ENABLE_GUARD,
+                                  SETTLE_PERIODS + MEASURE_PERIODS + 1)
         lines += [
-            ".control",
-            "save " + " ".join(VECTORS),
-            f"tran {STEP} {stop * 1e9:.1f}n {OUTPUT_FROM * 1e9:.1f}n",
             f"wrdata {name}.dat " + " ".join(VECTORS),
             ".endc",
             ".end",
@@ -140,18 +143,21 @@ class Simulator:
         deck = self.deck(name, code, vsup, temp, stop)
         names = PHASES + RING_NODES + ["en", "supply"]
         began = time.monotonic()
-        times, vectors = simulate(self.folder, name, deck, names, stop)
+        times, vectors = simulate(self.folder, name, deck, names, stop, halts=True)
         self.transients += 1
-        report(f"{name}: {time.monotonic() - began:.0f} s")
+        report(f"{name}: {time.monotonic() - began:.0f} s to {times[-1] * 1e9:.2f} ns of {stop * 1e9:.1f} ns")
         return times, vectors
 
     def run(self, code, vsup, temp=None, tag="", expected=None):
-        """Simulate one code and reduce it to figures, lengthening the transient once if it was short."""
+        """Simulate one code and reduce it to figures, lengthening the transient once if it was short.
+
+        The transient halts at the ph0 rise that ends its measured periods, so its planned stop
+        is only the limit that a ring slower than planned runs into.
+        """
         name = f"{self.mode}_code{code}{tag}"
         period = 1 / expected if expected else 1 / (PLANNING_HZ_CODE0 * (48 + code) / 48)
         for attempt in range(2):
-            stop = ENABLE_AT + (SETTLE_PERIODS + MEASURE_PERIODS + SPARE_PERIODS) * period * PLANNING_MARGIN
-            stop = np.ceil(stop * 1e10) / 1e10
+            stop = planned_stop(period)
             times, vectors = self.transient(name, code, vsup, temp, stop)
             edges, enabled = running_edges(times, vectors, vsup)
             if len(edges) >= SETTLE_PERIODS + MEASURE_PERIODS + 1:
@@ -163,8 +169,52 @@ class Simulator:
             report(f"{name}: too short at {1e-6 / period:.1f} MHz, run again")
 
 
-def simulate(folder, name, deck, names, stop):
-    """Run one ngspice deck that writes name.dat, and read back the vectors in names."""
+def planned_stop(period):
+    """Stop of a whole-circuit transient for a ring of this period, rounded up to 0.1 ns."""
+    if not period > 0:
+        raise BenchError(f"planned period {period:.4g} s is not positive")
+    stop = ENABLE_AT + (SETTLE_PERIODS + MEASURE_PERIODS + SPARE_PERIODS) * period * PLANNING_MARGIN
+    return np.ceil(round(stop * 1e10, 6)) / 1e10
+
+
+def halted_transient(step, stop, start, vector, level, after, rises):
+    """ngspice control lines for a transient that halts at the given count of rising crossings
+    of vector through level after the moment after, or else runs on to stop.
+
+    Each crossing is found by two breakpoints, one on the first point below level and one on
+    the next point at or above it, the two points between which measure.rising_crossings
+    places that crossing, so the data end just after the last crossing counted. A crossing
+    counts when the point below level lies after the moment, so that no crossing is counted
+    that the measurement would place before it. No breakpoint is set on time, which would
+    add a time step at that moment.
+    """
+    if rises < 1 or not 0 < after < stop:
+        raise BenchError(f"no halted transient for {rises} rises after {after:.4g} s of {stop:.4g} s")
+    # word operators, since ngspice reads > and < in a command as redirections; time holds a
+    # single point after a halt on the first one, where it cannot be indexed
+    below, above = f"{vector} lt {level:.6g}", f"{vector} ge {level:.6g}"
+    ended = [f"  if vecmax(time) ge {stop * (1 - 1e-9):.6e}", "    break", "  end"]
+    lines = [
+        f"stop when {below}",
+        f"tran {step} {stop * 1e9:.2f}n" + (f" {start * 1e9:.2f}n" if start else ""),
+        "let rises = 0",
+        f"while rises lt {rises}",
+    ]
+    # a transient that has reached its stop cannot be resumed
+    lines += ended + ["  delete all", f"  stop when {above}", "  resume"]
+    lines += ended + ["  if length(time) gt 1", f"    if time[length(time) - 2] gt {after:.6e}",
+                      "      let rises = rises + 1", "    end", "  end",
+                      f"  if rises lt {rises}", "    delete all", f"    stop when {below}", "    resume", "  end"]
+    lines += ["end", "delete all"]
+    return lines
+
+
+def simulate(folder, name, deck, names, stop, halts=False):
+    """Run one ngspice deck that writes name.dat, and read back the vectors in names.
+
+    A deck that halts its transient at a count of edges may end before stop, and its caller
+    counts the edges; any other deck must reach stop.
+    """
     path = folder / f"{name}.sp"
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
@@ -172,7 +222,7 @@ def simulate(folder, name, deck, names, stop):
     run_ngspice(folder, path, name)
 
     times, vectors = measure.read_wrdata(data, names)
-    if times[-1] < stop * (1 - 1e-9):
+    if not halts and times[-1] < stop * (1 - 1e-9):
         raise BenchError(f"{name}: transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
     return times, vectors
 
@@ -219,16 +269,18 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
     if not 0 < bias < power:
         raise MeasureError(f"{name}: bias power {bias:.1f} uW does not fit a running power of {power:.1f} uW")
 
+    deviations = measure.phase_deviations(edges, start, stop)
     run = Run(
         name=name,
         code=code,
         frequency=measure.frequency(ph0_edges, MEASURE_PERIODS),
-        phase_error=measure.phase_error_pct(edges, start, stop),
+        phase_error=measure.largest_magnitude(deviations),
         swing_min=measure.swing_min_pct(times, phases, vsup, start, stop),
         ring_low_max=ring_low_max,
         ring_high_min=ring_high_min,
         power=power,
         power_bias=bias,
+        spacing=tuple(float(column.mean()) for column in deviations.T),
     )
     report(f"{name}: {run.frequency / 1e6:.2f} MHz, phase error {run.phase_error:.3f}%, "
            f"swing {run.swing_min:.1f}%, ring nodes {run.ring_low_max:.1f} to {run.ring_high_min:.1f}%, "
@@ -367,7 +419,46 @@ def bench_drift(simulator):
     figure("hot_pct", (hot.frequency / best.frequency - 1) * 100)
 
 
-MODES = {"trim": bench_trim, "pushing": bench_pushing, "drift": bench_drift}
+# TYPICAL RUN
+# make typ: one code at the run's own supply and temperature, on the same transient as the
+# other whole-circuit runs, with the CPU time of its simulation
+TYP_CODE = 27                   # the Makefile's default TRIM
+
+
+def typ_code(text):
+    """The code of a typical run, from signoff's SIGNOFF_CODE (printed as 37.0), or the default."""
+    if text is None or not text.strip():
+        return TYP_CODE
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"code {text!r} is not a number") from None
+    if not LOWEST <= value <= HIGHEST or value != round(value):
+        raise BenchError(f"code {text!r} is not a whole number from {LOWEST} to {HIGHEST}")
+    return int(value)
+
+
+def cpu_seconds():
+    """User and system time of the simulations that this process has run and waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench_typ(simulator):
+    vsup = float(environment("SIGNOFF_VDD"))
+    code = typ_code(os.environ.get("SIGNOFF_CODE"))
+    run = simulator.run(code, vsup)
+    figure("code", code)
+    figure("freq_mhz", run.frequency / 1e6)
+    for pin, value in enumerate(run.spacing, start=1):
+        figure(f"spacing_ph{pin % 5}_pct", value)
+    figure("phase_error_pct", run.phase_error)
+    figure("supply_ua", run.power / vsup)
+    figure("power_uw", run.power)
+    figure("cpu_s", cpu_seconds())
+
+
+MODES = {"trim": bench_trim, "pushing": bench_pushing, "drift": bench_drift, "typ": bench_typ}
 
 
 def main(arguments):
@@ -381,7 +472,8 @@ def main(arguments):
     except (BenchError, MeasureError) as error:
         print(f"ring.py {arguments[0]}: {error}", file=sys.stderr)
         return 1
-    report(f"{arguments[0]}: {simulator.transients} transients in {time.monotonic() - began:.0f} s")
+    report(f"{arguments[0]}: {simulator.transients} transients in {time.monotonic() - began:.0f} s, "
+           f"{cpu_seconds():.0f} CPU s in ngspice")
     return 0
 
 

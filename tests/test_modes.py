@@ -72,7 +72,8 @@ class FakeSimulation:
         self.broken = broken
         self.runs = []
 
-    def __call__(self, folder, name, deck, names, stop):
+    def __call__(self, folder, name, deck, names, stop, halts=False):
+        assert halts
         state = int(name.rsplit("state", 1)[1])
         self.runs.append((state, stop, deck))
         if state == self.broken:
@@ -130,6 +131,16 @@ def test_deck_sets_each_node_from_its_bit():
     assert ".ic v(xcore.n0)=0 v(xcore.n1)=1.08 v(xcore.n2)=1.08 v(xcore.n3)=0 v(xcore.n4)=0" in text
     assert "icore=2.4e-05" in text
     assert "wrdata start.dat" in text
+
+
+def test_deck_halts_at_the_rise_that_ends_the_judged_period():
+    text = modes.deck([], "start", 1.08, 24e-6, 0b00110, 22e-9).splitlines()
+    assert "stop when v(xcore.n0) lt 0.54" in text
+    assert "tran 20p 22.00n" in text
+    # two n0 rises after 10 ns bound the judged period
+    assert "while rises lt 2" in text
+    assert "    if time[length(time) - 2] gt 1.000000e-08" in text
+    assert text.index("delete all") < text.index("wrdata start.dat " + " ".join(modes.VECTORS))
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

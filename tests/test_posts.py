@@ -10,7 +10,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import core_post  # noqa: E402
 import startup_post  # noqa: E402
-import typ_post  # noqa: E402
 from measure import ARRIVAL, MeasureError  # noqa: E402
 from test_measure import PERIOD, VSUP, clock  # noqa: E402
 
@@ -28,44 +27,6 @@ def ring_phases(time, fractions, amplitude=1.0):
     middle = VSUP / 2
     return [middle + amplitude * (clock(time, PERIOD / 4 + fraction * PERIOD) - middle)
             for fraction in fractions]
-
-
-# TYPICAL RUN
-
-def typical(tmp_path, fractions, current=-300e-6):
-    time = np.arange(0, 12 * PERIOD, STEP)
-    phases = ring_phases(time, fractions)
-    path = tmp_path / "typ"
-    write_wrdata(path, time, phases + [np.full_like(time, current)])
-    return typ_post.figures(path, VSUP)
-
-
-def test_typ_known_ring(tmp_path):
-    results = typical(tmp_path, [0, 0.2, 0.4, 0.6, 0.8])
-    assert results["freq_mhz"] == pytest.approx(400, rel=1e-3)
-    assert results["phase_error_pct"] < 0.1
-    assert results["supply_ua"] == pytest.approx(300, rel=1e-3)
-    assert results["power_uw"] == pytest.approx(360, rel=1e-3)
-
-
-@pytest.mark.parametrize("late, early", [(1, 3), (3, 1)])
-def test_typ_worst_spacing_either_order(tmp_path, late, early):
-    fractions = [0, 0.2, 0.4, 0.6, 0.8]
-    fractions[late] += 0.03
-    fractions[early] -= 0.06
-    results = typical(tmp_path, fractions)
-    assert results["phase_error_pct"] == pytest.approx(6, abs=0.1)
-    assert results[f"spacing_ph{early}_pct"] == pytest.approx(-6, abs=0.1)
-
-
-def test_typ_mirror_order_fails_spacing(tmp_path):
-    results = typical(tmp_path, [0, 0.6, 0.2, 0.8, 0.4])
-    assert results["phase_error_pct"] == pytest.approx(40, abs=0.5)
-
-
-def test_typ_missing_file_fails(tmp_path):
-    with pytest.raises(MeasureError):
-        typ_post.figures(tmp_path / "typ", VSUP)
 
 
 # START-UP

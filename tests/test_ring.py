@@ -211,3 +211,130 @@ def test_search_interpolates_inside_the_bracket(reverse):
 def test_search_on_a_curve_that_does_not_rise_fails(pairs, reverse):
     with pytest.raises(ring.BenchError, match="frequency falls with code"):
         ring.search(refuse, runs_in_order(pairs, reverse))
+
+
+# FIGURES OF ONE RUN
+
+def whole_circuit_waves(fractions, enable_at=2e-9, periods=6, running=-300e-6, held=-50e-6):
+    """ph0..ph4 at the given fractions of a 400 MHz period, the ring nodes in arrival order,
+    en rising at enable_at and the supply current stepping from held to running there."""
+    from test_measure import PERIOD, clock
+    step = 2e-12
+    time = np.arange(0, enable_at + (periods + 1.5) * PERIOD, step)
+    first = enable_at + 0.3 * PERIOD
+    phases = [clock(time, first + fraction * PERIOD) for fraction in fractions]
+    nodes = [clock(time, first + fraction * PERIOD) for fraction in (0, 0.6, 0.2, 0.8, 0.4)]
+    # nothing moves before enable
+    phases = [np.where(time < enable_at, 0.0, value) for value in phases]
+    nodes = [np.where(time < enable_at, 0.0, value) for value in nodes]
+    enable = np.interp(time, [0, enable_at - 10e-12, enable_at + 10e-12, time[-1]], [0, 0, 1.2, 1.2])
+    supply = np.where(time < enable_at, held, running)
+    vectors = dict(zip(ring.PHASES + ring.RING_NODES, phases + nodes))
+    vectors.update(en=enable, supply=supply)
+    return time, vectors
+
+
+def figures_of(fractions):
+    time, vectors = whole_circuit_waves(fractions)
+    edges, enabled = ring.running_edges(time, vectors, 1.2)
+    return ring.figures("typ_code27", 27, 1.2, time, vectors, edges, enabled)
+
+
+def test_figures_of_a_known_ring():
+    run = figures_of([0, 0.2, 0.4, 0.6, 0.8])
+    assert run.frequency == pytest.approx(400e6, rel=1e-3)
+    assert run.phase_error < 0.1
+    assert len(run.spacing) == 5 and max(abs(value) for value in run.spacing) < 0.1
+    assert run.power == pytest.approx(360, rel=1e-3)
+    assert run.power_bias == pytest.approx(60, rel=1e-3)
+
+
+@pytest.mark.parametrize("late, early", [(1, 3), (3, 1)])
+def test_figures_give_each_pin_its_spacing(late, early):
+    # spacing[k] is the step into ph[k + 1], ph0 last
+    fractions = [0, 0.2, 0.4, 0.6, 0.8]
+    fractions[late] += 0.03
+    fractions[early] -= 0.06
+    run = figures_of(fractions)
+    assert run.phase_error == pytest.approx(6, abs=0.1)
+    assert run.spacing[late - 1] == pytest.approx(3, abs=0.1)
+    assert run.spacing[early - 1] == pytest.approx(-6, abs=0.1)
+
+
+def test_figures_of_the_mirror_order_fail():
+    # every chain of phase edges runs past the last measured period
+    with pytest.raises(ring.MeasureError):
+        figures_of([0, 0.6, 0.2, 0.8, 0.4])
+
+
+# TYPICAL RUN
+
+@pytest.mark.parametrize("text, code", [(None, ring.TYP_CODE), ("", ring.TYP_CODE), ("37.0", 37), ("0", 0),
+                                        ("63", 63)])
+def test_typ_code_from_signoff(text, code):
+    assert ring.typ_code(text) == code
+
+
+@pytest.mark.parametrize("text", ["37.5", "64", "-1", "x", "nan"])
+def test_typ_code_refuses_bad_input(text):
+    with pytest.raises(ring.BenchError):
+        ring.typ_code(text)
+
+
+class SpacedSimulator(FakeSimulator):
+    def run(self, code, vsup, temp=None, tag="", expected=None):
+        run = super().run(code, vsup, temp, tag, expected)
+        return ring.Run(**{**run.__dict__, "spacing": (0.1, -0.2, 0.3, -0.4, 0.2)})
+
+
+def test_typ_prints_frequency_spacing_current_and_cpu(monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    monkeypatch.setenv("SIGNOFF_CODE", "37.0")
+    simulator = SpacedSimulator(400e6 / 69)
+    ring.bench_typ(simulator)
+    figures = printed(capsys)
+    assert simulator.codes == [37]
+    assert figures["code"] == 37
+    assert figures["freq_mhz"] == pytest.approx(400 * 85 / 69, rel=1e-5)
+    assert [figures[f"spacing_ph{pin}_pct"] for pin in (1, 2, 3, 4, 0)] == [0.1, -0.2, 0.3, -0.4, 0.2]
+    assert figures["supply_ua"] == pytest.approx(250)
+    assert figures["power_uw"] == 300
+    assert figures["cpu_s"] >= 0
+
+
+# TRANSIENT LENGTH
+
+def test_planned_stop_holds_the_needed_periods():
+    # 2 ns to enable, then 5.75 periods of 2.5 ns with 10% margin, rounded up to 0.1 ns
+    assert ring.planned_stop(2.5e-9) == pytest.approx(17.9e-9, abs=1e-15)
+    assert ring.planned_stop(1 / 400e6 * 1.0) >= ring.ENABLE_AT + 5.25 * 2.5e-9
+
+
+@pytest.mark.parametrize("period", [0.0, -1e-9, float("nan")])
+def test_planned_stop_refuses_a_bad_period(period):
+    with pytest.raises(ring.BenchError):
+        ring.planned_stop(period)
+
+
+def test_halted_transient_counts_rises_after_the_moment():
+    lines = ring.halted_transient("20p", 16.4e-9, 0.4e-9, "v(ph0)", 0.6, 2.1e-9, 5)
+    assert lines[0] == "stop when v(ph0) lt 0.6"
+    assert lines[1] == "tran 20p 16.40n 0.40n"
+    assert "while rises lt 5" in lines
+    assert "  stop when v(ph0) ge 0.6" in lines
+    # a rise counts when its point below the level lies after the moment
+    assert "    if time[length(time) - 2] gt 2.100000e-09" in lines
+    # no breakpoint on time, and no < or > that ngspice would read as a redirection
+    assert not any("stop when time" in line for line in lines)
+    assert not any(sign in line for line in lines for sign in "<>")
+    assert lines[-1] == "delete all"
+
+
+def test_halted_transient_without_start():
+    assert ring.halted_transient("20p", 24.1e-9, None, "v(xcore.n0)", 0.54, 10e-9, 2)[1] == "tran 20p 24.10n"
+
+
+@pytest.mark.parametrize("stop, after, rises", [(16e-9, 2e-9, 0), (16e-9, 16e-9, 5), (16e-9, 0.0, 5)])
+def test_halted_transient_refuses_bad_input(stop, after, rises):
+    with pytest.raises(ring.BenchError):
+        ring.halted_transient("20p", stop, None, "v(ph0)", 0.6, after, rises)
