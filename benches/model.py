@@ -40,6 +40,13 @@ SETTLE_PERIODS = 2              # after a current step
 RATIO_SETTLE_PERIODS = 1        # the second period after a step was within 0.05% of the third
 MEASURE_PERIODS = 2
 PLAN_MARGIN = 1.15              # on the period that the whole circuit gives at the same current
+# The runs step the current as soon as a plateau holds its rises, so the planned staircase only
+# bounds them, with this much more time. A plateau holds the whole periods that its plan holds
+# (settle, measured and one more) after its first rise, and the first plateau two more after
+# enable, about as many as its start-up allowance gave it.
+HALT_LIMIT = 1.5
+FIRST_EXTRA_RISES = 2
+HALT_OUTPUT_FROM = 20e-12       # output from one step in, since a run halted on its first point starts again
 RATIO_MARGIN = 1.1              # more again for the other supplies and temperatures
 PHASES = [f"ph{k}" for k in range(5)]
 
@@ -112,6 +119,25 @@ class Staircase:
             self.enables.append((moment, moment + EN_LOW))
             self.stop = moment + EN_LOW + STARTUP_ALLOWANCE * periods[-1]
 
+    def halted(self, ends):
+        """The same staircase with each plateau ending where the halted run stepped the current.
+
+        ends holds the moment that each plateau ended, as the deck wrote it.
+        """
+        if len(ends) != len(self.plateaus):
+            raise MeasureError(f"{len(ends)} plateau ends written, {len(self.plateaus)} planned")
+        found = Staircase.__new__(Staircase)
+        found.currents, found.settle = self.currents, self.settle
+        begins = [ENABLE_AT] + list(ends[:-1])
+        if any(end <= begin for begin, end in zip(begins, ends)):
+            raise MeasureError(f"plateau ends {ends} do not rise from {ENABLE_AT:.4g} s")
+        found.plateaus = list(zip(begins, ends))
+        found.enables = [(0.0, ENABLE_AT)]
+        if len(self.enables) > 1:
+            found.enables.append((ends[-1], ends[-1] + EN_LOW))
+        found.stop = self.stop
+        return found
+
     def current_source(self):
         points = [(0.0, self.currents[0])]
         for current, (begin, _) in zip(self.currents[1:], self.plateaus[1:]):
@@ -130,19 +156,77 @@ class Staircase:
 
 
 def core_deck(name, libraries, staircase, supplies, temp):
+    """The core table's deck: the staircase's currents stepped as soon as each plateau holds its
+    rises of ph0, and the stop and restart after the last one, at each supply in turn.
+
+    Each plateau holds settle + MEASURE_PERIODS + 2 rises after its step, the first one
+    FIRST_EXTRA_RISES more after enable. The deck writes the moment at which it stepped
+    each plateau's current into name_vsup.steps. The planned staircase, with HALT_LIMIT more
+    time, bounds the run.
+    """
     lines = [f"* kamphase model bench, core table: {name}"]
     lines += libraries
     if temp is not None:
         lines.append(f".temp {temp:g}")
+    lines += [f"Iset vref nset dc {staircase.currents[0]:.5e}",
+              f"Ven enpw 0 pwl(0 {{vsup}} {ENABLE_AT:.4e} {{vsup}} {ENABLE_AT + 50e-12:.4e} 0)",
+              "* stops and restarts the ring after the last plateau, while the pwl source has enabled it",
+              "Vstop enp enpw dc 0"]
     # Five digits of time repeat near the enable edges of a run longer than 10 ns.
-    lines += [staircase.current_source(), staircase.enable_source(), ".control", "set numdgt=10"]
+    lines += [".control", "set numdgt=10"]
     vectors = " ".join([f"v({pin})" for pin in PHASES] + ["v(en)", "i(vsense)"])
+    limit = staircase.stop * HALT_LIMIT
     for vsup in supplies:
+        steps = f"{name}_{vsup:g}.steps"
+        level = vsup / 2
         lines += [f"alterparam vsup = {vsup:g}", "reset",
-                  f"tran {STEP} {staircase.stop * 1e9:.2f}n",
-                  f"wrdata {name}_{vsup:g}.dat {vectors}"]
+                  f"stop when v(ph0) lt {level:.6g}",
+                  f"tran {STEP} {limit * 1e9:.2f}n {HALT_OUTPUT_FROM * 1e9:.2f}n",
+                  f'echo "* moments at which the plateaus ended" > {steps}',
+                  f"set begin = {ENABLE_AT:.6e}"]
+        for index, current in enumerate(staircase.currents):
+            rises = staircase.settle + MEASURE_PERIODS + 2 + (FIRST_EXTRA_RISES if index == 0 else 0)
+            lines += rises_after_begin("v(ph0)", level, rises, limit)
+            lines += ["let ended = vecmax(time)", f'echo "$&ended" >> {steps}', 'set begin = "$&ended"']
+            if index + 1 < len(staircase.currents):
+                lines.append(f"alter iset dc = {staircase.currents[index + 1]:.5e}")
+        if staircase.enables[1:]:
+            # en low for EN_LOW, then the first ph0 rise after it rises again
+            lines += [f"alter vstop dc = {vsup:g}", f"let restart = vecmax(time) + {EN_LOW:.6e}",
+                      "delete all", "stop when time gt $&restart", "resume",
+                      "alter vstop dc = 0", 'set begin = "$&restart"']
+            lines += rises_after_begin("v(ph0)", level, 1, limit)
+        lines += ["delete all", f"wrdata {name}_{vsup:g}.dat {vectors}"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def rises_after_begin(vector, level, rises, limit):
+    """Control lines that resume a halted transient until vector has risen through level the
+    given count of times after the moment in the variable begin, or the run has ended."""
+    ended = [f"  if vecmax(time) ge {limit * (1 - 1e-9):.6e}", "    break", "  end"]
+    lines = ["set rises = 0", f"while $rises lt {rises}"]
+    for condition in (f"{vector} lt {level:.6g}", f"{vector} ge {level:.6g}"):
+        lines += ended + ["  delete all", f"  stop when {condition}", "  resume"]
+    lines += ended + ["  if time[length(time) - 2] gt $begin", "    let counted = $rises + 1",
+                      '    set rises = "$&counted"', "  end", "end"]
+    return lines
+
+
+def read_steps(path):
+    """The moments at which a halted core table run ended its plateaus."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file, so the core table run wrote no plateau ends")
+    ends = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip() or line.startswith("*"):
+            continue
+        try:
+            ends.append(float(line.split()[0]))
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a moment: {line.strip()!r}") from None
+    return ends
 
 
 def plateau_figures(times, vectors, vsup, staircase, startups):
@@ -292,7 +376,8 @@ def core_run(folder, name, staircase, supplies, temp, startups):
     for vsup in supplies:
         times, vectors = measure.read_wrdata(folder / f"{name}_{vsup:g}.dat", PHASES + ["en", "current"])
         try:
-            found[vsup] = plateau_figures(times, vectors, vsup, staircase, startups)
+            halted = staircase.halted(read_steps(folder / f"{name}_{vsup:g}.steps"))
+            found[vsup] = plateau_figures(times, vectors, vsup, halted, startups)
         except MeasureError as error:
             raise MeasureError(f"{name} at {vsup:g} V: {error}") from None
     return found

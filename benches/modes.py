@@ -26,6 +26,8 @@ VECTORS = [f"v(xcore.{node})" for node in NODES]
 # 10 ns by under 0.1% of T there and saves about a fifth of the run.
 STEP = "20p"
 OPTIONS = ".option reltol=1e-3"
+# Output starts one step in, since a transient halted on its first point would start again.
+OUTPUT_FROM = 20e-12
 
 # The snapshot start runs first, for a length planned from these frequencies, which lie about a
 # fifth below the slowest corner of the slowest drawn core (floorplan 3). A ring slower than its plan
@@ -51,7 +53,7 @@ def deck(libraries, name, vsup, current, state, stop):
         "save " + " ".join(VECTORS),
     ]
     # the run halts at the n0 rise that ends the judged periods, or runs on to stop
-    lines += halted_transient(STEP, stop, None, VECTORS[0], vsup / 2, JUDGED_AFTER, JUDGED_PERIODS + 1)
+    lines += halted_transient(STEP, stop, OUTPUT_FROM, VECTORS[0], vsup / 2, JUDGED_AFTER, JUDGED_PERIODS + 1)
     lines += [
         f"wrdata {name}.dat " + " ".join(VECTORS),
         ".endc",

@@ -187,24 +187,28 @@ def halted_transient(step, stop, start, vector, level, after, rises):
     counts when the point below level lies after the moment, so that no crossing is counted
     that the measurement would place before it. No breakpoint is set on time, which would
     add a time step at that moment.
+
+    start must lie after time 0: ngspice starts a transient halted on its first point again
+    from its operating point, in a new plot. The count is kept in a variable, which lives
+    outside the plots, so even then it would hold.
     """
-    if rises < 1 or not 0 < after < stop:
-        raise BenchError(f"no halted transient for {rises} rises after {after:.4g} s of {stop:.4g} s")
-    # word operators, since ngspice reads > and < in a command as redirections; time holds a
-    # single point after a halt on the first one, where it cannot be indexed
+    if rises < 1 or not 0 < after < stop or not 0 < start < after:
+        raise BenchError(f"no halted transient for {rises} rises after {after:.4g} s "
+                         f"from {start:.4g} s of {stop:.4g} s")
+    # word operators, since ngspice reads > and < in a command as redirections
     below, above = f"{vector} lt {level:.6g}", f"{vector} ge {level:.6g}"
     ended = [f"  if vecmax(time) ge {stop * (1 - 1e-9):.6e}", "    break", "  end"]
     lines = [
         f"stop when {below}",
-        f"tran {step} {stop * 1e9:.2f}n" + (f" {start * 1e9:.2f}n" if start else ""),
-        "let rises = 0",
-        f"while rises lt {rises}",
+        f"tran {step} {stop * 1e9:.2f}n {start * 1e9:.2f}n",
+        "set rises = 0",
+        f"while $rises lt {rises}",
     ]
     # a transient that has reached its stop cannot be resumed
     lines += ended + ["  delete all", f"  stop when {above}", "  resume"]
     lines += ended + ["  if length(time) gt 1", f"    if time[length(time) - 2] gt {after:.6e}",
-                      "      let rises = rises + 1", "    end", "  end",
-                      f"  if rises lt {rises}", "    delete all", f"    stop when {below}", "    resume", "  end"]
+                      "      let counted = $rises + 1", "      set rises = \"$&counted\"", "    end", "  end",
+                      f"  if $rises lt {rises}", "    delete all", f"    stop when {below}", "    resume", "  end"]
     lines += ["end", "delete all"]
     return lines
 

@@ -210,3 +210,53 @@ def test_staircase_sources():
     # en falls after the last plateau and rises again EN_LOW later
     assert len(staircase.enables) == 2
     assert staircase.enables[1][1] - staircase.enables[1][0] == pytest.approx(model.EN_LOW)
+
+
+# HALTED CORE TABLE RUNS
+
+def test_halted_staircase_takes_the_written_ends():
+    planned = model.Staircase([25e-6, 50e-6], [2e-9, 1e-9], startups=True)
+    halted = planned.halted([20e-9, 31e-9])
+    assert halted.plateaus == [(model.ENABLE_AT, 20e-9), (20e-9, 31e-9)]
+    assert halted.enables == [(0.0, model.ENABLE_AT), (31e-9, 31e-9 + model.EN_LOW)]
+    assert halted.currents == planned.currents and halted.settle == planned.settle
+
+
+@pytest.mark.parametrize("ends", [[20e-9], [20e-9, 31e-9, 40e-9], [20e-9, 15e-9], [0.5e-9, 31e-9]])
+def test_halted_staircase_refuses_bad_ends(ends):
+    # a plateau end missing or extra, falling, or before enable
+    planned = model.Staircase([25e-6, 50e-6], [2e-9, 1e-9], startups=False)
+    with pytest.raises(MeasureError):
+        planned.halted(ends)
+
+
+def test_steps_file_is_read_in_order(tmp_path):
+    path = tmp_path / "core_1.2.steps"
+    path.write_text("* moments at which the plateaus ended\n2.987700e-08\n4.6513e-08\n")
+    assert model.read_steps(path) == [2.9877e-08, 4.6513e-08]
+    path.write_text("2.9e-08\nend\n")
+    with pytest.raises(MeasureError):
+        model.read_steps(path)
+    with pytest.raises(MeasureError):
+        model.read_steps(tmp_path / "missing.steps")
+
+
+def test_core_deck_steps_the_current_after_each_plateaus_rises():
+    staircase = model.Staircase([25e-6, 40e-6, 50e-6], [3e-9, 2.5e-9, 2e-9], startups=True)
+    text = model.core_deck("core", ["* libraries"], staircase, [1.08], None).splitlines()
+    assert "Iset vref nset dc 2.50000e-05" in text
+    assert [line for line in text if line.startswith("alter iset")] == [
+        "alter iset dc = 4.00000e-05", "alter iset dc = 5.00000e-05"]
+    # the first rise, then the whole periods of the plan: settle, measured and one more, and two
+    # more after enable on the first plateau
+    counts = [line for line in text if line.startswith("while $rises lt")]
+    rises = 1 + model.SETTLE_PERIODS + model.MEASURE_PERIODS + 1
+    assert counts == [f"while $rises lt {rises + 2}", f"while $rises lt {rises}", f"while $rises lt {rises}",
+                      "while $rises lt 1"]
+    assert f"tran 20p {staircase.stop * model.HALT_LIMIT * 1e9:.2f}n 0.02n" in text
+    assert "  stop when v(ph0) ge 0.54" in text
+    # the stop and restart after the last plateau
+    assert text.index("alter vstop dc = 1.08") < text.index("alter vstop dc = 0")
+    assert sum(line.startswith('echo "$&ended" >> core_1.08.steps') for line in text) == 3
+    assert not any(sign in line for line in text if not line.startswith(("echo", "Iset", "Ven", "*"))
+                   for sign in "<>")

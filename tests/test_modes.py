@@ -136,11 +136,12 @@ def test_deck_sets_each_node_from_its_bit():
 def test_deck_halts_at_the_rise_that_ends_the_judged_period():
     text = modes.deck([], "start", 1.08, 24e-6, 0b00110, 22e-9).splitlines()
     assert "stop when v(xcore.n0) lt 0.54" in text
-    assert "tran 20p 22.00n" in text
+    # output from one step in, so that no halt falls on the first point
+    assert "tran 20p 22.00n 0.02n" in text
     # two n0 rises after 10 ns bound the judged period
-    assert "while rises lt 2" in text
+    assert "while $rises lt 2" in text
     assert "    if time[length(time) - 2] gt 1.000000e-08" in text
-    assert text.index("delete all") < text.index("wrdata start.dat " + " ".join(modes.VECTORS))
+    assert text.index("end") < text.index("wrdata start.dat " + " ".join(modes.VECTORS))
 
 
 def test_bench_outside_signoff_fails(monkeypatch):

@@ -320,21 +320,21 @@ def test_halted_transient_counts_rises_after_the_moment():
     lines = ring.halted_transient("20p", 16.4e-9, 0.4e-9, "v(ph0)", 0.6, 2.1e-9, 5)
     assert lines[0] == "stop when v(ph0) lt 0.6"
     assert lines[1] == "tran 20p 16.40n 0.40n"
-    assert "while rises lt 5" in lines
+    assert "while $rises lt 5" in lines
     assert "  stop when v(ph0) ge 0.6" in lines
     # a rise counts when its point below the level lies after the moment
     assert "    if time[length(time) - 2] gt 2.100000e-09" in lines
+    # the count lives in a variable, outside the plots
+    assert lines[2] == "set rises = 0" and not any(line.strip().startswith("let rises") for line in lines)
     # no breakpoint on time, and no < or > that ngspice would read as a redirection
     assert not any("stop when time" in line for line in lines)
     assert not any(sign in line for line in lines for sign in "<>")
     assert lines[-1] == "delete all"
 
 
-def test_halted_transient_without_start():
-    assert ring.halted_transient("20p", 24.1e-9, None, "v(xcore.n0)", 0.54, 10e-9, 2)[1] == "tran 20p 24.10n"
-
-
-@pytest.mark.parametrize("stop, after, rises", [(16e-9, 2e-9, 0), (16e-9, 16e-9, 5), (16e-9, 0.0, 5)])
-def test_halted_transient_refuses_bad_input(stop, after, rises):
+@pytest.mark.parametrize("stop, start, after, rises", [(16e-9, 0.4e-9, 2e-9, 0), (16e-9, 0.4e-9, 16e-9, 5),
+                                                       (16e-9, 0.0, 2e-9, 5), (16e-9, 3e-9, 2e-9, 5)])
+def test_halted_transient_refuses_bad_input(stop, start, after, rises):
+    # no rise to wait for, a moment past the stop, output from time 0, or output after the moment
     with pytest.raises(ring.BenchError):
-        ring.halted_transient("20p", stop, None, "v(ph0)", 0.6, after, rises)
+        ring.halted_transient("20p", stop, start, "v(ph0)", 0.6, after, rises)

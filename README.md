@@ -61,8 +61,8 @@ that the logic bench reads. Dropping test clears the block at once.
 ## Use
 
 The main job runs the whole oscillator at typical on the drawn core's
-extraction and prints frequency, phase spacing and supply current
-(build/typ holds the run):
+extraction and prints frequency, phase spacing, supply current and the CPU
+seconds of its simulation (build/typ holds the run):
 
     make typ TRIM=37 VDD=1.2 T=27
 

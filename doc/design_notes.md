@@ -421,7 +421,8 @@ codes 0 and 63). A rerun of the modes bench at ss_cold gave no wrong start.
 `make typ` at its default code 11 stopped with four rising edges of ph0 in
 its 22 ns deck, since the extraction of floorplan 3 ran at 252 MHz there
 (tt). The deck now runs for 30 ns, which also covers code 0 at tt. The
-typical run is no CI bench, so this costs CI nothing.
+typical run is no CI bench, so this costs CI nothing. (It is now a run of
+benches/ring.py, see "Halted transients" under the run cost.)
 
 ## DAC and bias
 
@@ -645,3 +646,146 @@ running at the lowest priority beside it for most of its length, so both
 figures carry some of that load. The 180 CPU minutes of a two-core machine
 leave about 13 minutes, less than the run-to-run spread of a fifth seen
 before, so the next cut should come before the next bench.
+
+### Cost of a CI run by bench
+
+CPU seconds (user and system, /usr/bin/time) of each bench alone at tt,
+nominal, on floorplan 7 with the 9-unit diode (`make layout-gds`, then
+`signoff sim signoff/kamphase.toml BENCH --corner tt --samples 0 -j 1`),
+three at a time. Other work kept the machine's load average at 7 to 21 on
+its 8 cores, and the same bench took up to a third more CPU time in one
+run than in another, so the first column is the first measurement and the
+second a second one of the same code beside the runs of the third column
+(trim, modes and model in pairs started together, the others a few
+minutes apart). A CI run takes each bench at its rows' corners and with
+their samples: trim at 4 corners x (1 + 4 samples), the DAC bench at 4
+corners x (1 + 8 samples) and 4 more for the DAC fault, model_steps twice
+(its row and the DAC fault on the model), counter at tt alone. The CI
+minutes below take the tt cost at every corner.
+
+| Bench | Runs in CI | CPU s before, first | CPU s before, beside | CPU s after | CI CPU min before (beside) | CI CPU min after |
+|---|---|---|---|---|---|---|
+| trim | 20 | 166 | 143 | 116 | 47.8 | 38.6 |
+| modes | 4 | 855 | 702 | 510 | 46.8 | 34.0 |
+| model | 4 | 501 | 355 | 294 | 23.7 | 19.6 |
+| dac | 40 | 24 | 19 | 18 | 12.8 | 11.7 |
+| core | 4 | 205 | 163 | 135 | 10.9 | 9.0 |
+| pushing | 4 | 191 | 147 | 111 | 9.8 | 7.4 |
+| drift | 4 | 193 | 139 | 99 | 9.3 | 6.6 |
+| startup | 4 | 152 | 117 | 115 | 7.8 | 7.7 |
+| model_steps | 2 | 169 | 152 | 85 | 5.1 | 2.8 |
+| counter | 1 | 111 | 84 | 56 | 1.4 | 0.9 |
+| sum of the simulated benches | | | | | 175.4 | 138.3 |
+| typ (`make typ`, no CI bench) | 0 | 68 (30 ns deck at 10 ps, code 26) | | 18.5 (code 27) | | |
+
+The logic, flow and faults other than the DAC ones are not in the sum.
+`python3 -m pytest -q tests` took 32.7 s and 32.9 CPU s before and 28.8 s
+and 27.3 CPU s after (546 tests against 519), half a CPU minute.
+`signoff run signoff/core.toml -j 3` took CORE_TOML_WALL and CORE_TOML_CPU
+(this round changes nothing in it). With the run-to-run spread above, the sum
+says more as a ratio than as minutes: the simulated benches take about a
+fifth less CPU time than before, which on the 180 CPU minutes of the last
+clean-clone CI run (about 165 of them the kamphase run) would leave about
+145 minutes in all.
+
+### Halted transients, KLU and make typ
+
+- **Transients halt at the edge that ends their measurement.** Every
+  whole-circuit run of benches/ring.py (trim, pushing, drift, counter, the
+  model bench's three codes and typ) planned its stop from an expected
+  period with margin, and its first run from a code 0 frequency a third
+  under tt, so at tt and ff_cold most runs held three to four settling
+  periods where the bench measures after two (the figures were read over
+  the last two periods of whatever the run held). The deck now sets ngspice
+  breakpoints (`stop when`, `resume` in .control, ring.halted_transient) on
+  ph0 and halts at the fifth ph0 rise after enable, the SETTLE_PERIODS +
+  MEASURE_PERIODS + 1 that the bench needs. The planned stop only bounds a
+  ring slower than planned, so a run is no longer repeated for being short
+  unless the ring is slower than its bound. Each rise is found by two
+  breakpoints, on the first point below mid-rail and the next point at or
+  above it, the points between which measure.rising_crossings places it. A
+  breakpoint on time would add a time step, so none is set. Halting changes
+  no point of a run: the trim deck of code 22 at tt gave the same time points
+  and voltages (difference 0.0) up to its halt at 14.67 ns of 17.9 ns. The
+  modes bench halts the same way at the second n0 rise after 10 ns, the end
+  of the period that it judges, and its deck of state 0 0 0 0 0 at code 0
+  matched the whole run within 0.5 uV up to its halt at 13.7 ns of 17.2 ns.
+  The snapshot start that ran 24.1 ns from PLANNING_HZ (160 MHz, from
+  floorplan 3) halts like the rest, so that plan now only bounds the run. A
+  transient halted on its first point starts again from its operating point
+  in a new plot, so the modes deck writes from 20 ps on, as the ring decks do
+  from 0.4 ns, and the count lives in a variable outside the plots.
+- **What moved.** A run now settles exactly two periods before its
+  measured two, where it settled two to four. At tt the trim bench kept code
+  19, with freq_error_pct -0.479 to -0.384%, f63 571.59 to 572.44 MHz, the
+  phase errors 0.075/0.195/0.067 to 0.083/0.188/0.064% of T (codes 0, 63,
+  trimmed) and power 464.2 to 464.6 uW. At ss_cold, where the plan is tight,
+  every figure stayed the same but f0 (278.47 to 278.52 MHz) and the code 0
+  phase error (0.202 to 0.201%). At ff_cold code 24 stayed, freq_error_pct
+  went from 0.297 to 0.360%, f63 from 597.99 to 599.50 MHz (+0.25%, the
+  largest move), and the phase errors at codes 63 and trimmed from 0.052 and
+  0.160 to 0.067 and 0.173% of T. Pushing at tt went from -0.061 and -4.774%
+  to -0.082 and -4.864%, drift from -1.720 and +1.878% to -1.751 and +1.934%,
+  and the counter kept code 19 (count error 0.27 to 0.16, 2550 counts at
+  398.46 MHz). The
+  modes bench gave the same verdict on every start and the same spacing
+  errors, and its printed frequencies moved by 0.01 MHz.
+- **The model's core table halts too.** Its staircase plateaus were planned
+  as whole periods of the expected period (settle, measured and one more,
+  15% margin), model_steps from the code 0 frequency a third under tt, so
+  there a plateau held about eight periods. The current source is now a dc
+  source that the deck steps with `alter` as soon as a plateau holds its
+  rises (model.core_deck), the stop and restart after the last plateau is a
+  dc source in series with the enable drive, and the deck writes the moment
+  of each step into a .steps file that the bench reads back
+  (Staircase.halted). A plateau holds its first rise and then the whole
+  periods of its plan, and the first one two more after enable. A step now
+  has no 0.1 ns ramp. At tt the model_steps table moved by at most 0.05%
+  (586.92 against 587.19 MHz at the highest current), min_step_pct from
+  0.5535 to 0.5529% and max_step_pct from 1.8022 to 1.8013%, and the restart
+  delay by 1.3 ps. With two settling periods instead of three a plateau read
+  up to 0.16% low, which with the whole-circuit runs reading high would have
+  taken model_agreement from 0.35 to about 0.62%. The model bench's
+  freq_error_pct is now 0.432% at tt against 0.353%, its circuit
+  frequencies 0.04 to 0.15% higher as above.
+- **KLU.** `klu` in the [spice] options of signoff/kamphase.toml reaches
+  every deck through the header, and the command benches include
+  $SIGNOFF_HEADER in theirs (their logs say "Using KLU as Direct Linear
+  Solver", the DAC bench's and the model's DAC table too). ngspice's own
+  accounting of the trim deck of code 22 at tt gives 2.6 s of factoring and
+  0.65 s of solving in a 36 s run with Sparse and 0.67 and 0.22 s with KLU,
+  so it saves about 7% of a whole-circuit run, which spends most of its time
+  loading the devices (27 of 31 s). No bench here uses .noise. The deck
+  benches gave the same figures to five digits (startup, core) and the DAC
+  bench the same currents and steps, with every one of its 64 operating
+  points converged and settle_lsb 2.0e-7 against 1.6e-7 LSB.
+- **make typ** was a 30 ns deck at a 10 ps step (benches/typ.sp). The typ
+  bench is now `python3 benches/ring.py typ`, one Simulator.run at the code
+  of --at code (27 by default, the Makefile's TRIM) on the same 20 ps step,
+  settling and halt as the other whole-circuit runs. It prints frequency,
+  the spacing of every phase, phase error, supply current, power and
+  cpu_s, the CPU seconds of its ngspice run. At tt, code 27 it gave 437.02
+  MHz, 0.099% of T and 423.0 uA in 18.5 CPU s (17 s wall for the
+  simulation). TYP_TIMING
+
+Tried and not kept:
+
+- Batching the 32 starts of a modes code into one ngspice run with
+  alterparam and reset. A modes run spends about 1.5 s of its 8 to 12 s on
+  loading, expanding and parsing the netlist, and reset after alterparam
+  redoes the expansion and parsing, so only the 0.3 s of loading would be
+  saved. A trimmed copy of the standard cell library (the two cells in use
+  instead of 1531 lines) did not shorten the setup either.
+- The startup and core benches are decks with fixed lengths. The core
+  bench reads its last four periods, and its phase row has little margin,
+  so halting it would move the judged window and is left for a study of
+  its own. Halting the startup deck would need a full-swing test inside
+  ngspice.
+- The unit tests take half a CPU minute, most of it the core post tests'
+  2 ps waves, and were left alone.
+
+The next cuts, in order of size: the trim bench is a third of the CPU
+time, four transients a search over 20 runs; the modes bench spends 10 ns
+of each of its 64 starts before the judged period, which the row fixes;
+and 36 of the extraction's 227 devices are dummies with all four
+terminals on one net, which every step evaluates.
