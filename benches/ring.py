@@ -217,7 +217,8 @@ def simulate(folder, name, deck, names, stop, halts=False):
     """Run one ngspice deck that writes name.dat, and read back the vectors in names.
 
     A deck that halts its transient at a count of edges may end before stop, and its caller
-    counts the edges; any other deck must reach stop.
+    counts the edges, unless ngspice says that it aborted the transient; any other deck must
+    reach stop.
     """
     path = folder / f"{name}.sp"
     data = folder / f"{name}.dat"
@@ -226,9 +227,16 @@ def simulate(folder, name, deck, names, stop, halts=False):
     run_ngspice(folder, path, name)
 
     times, vectors = measure.read_wrdata(data, names)
-    if not halts and times[-1] < stop * (1 - 1e-9):
+    if times[-1] < stop * (1 - 1e-9) and (not halts or aborted(folder / f"{name}.log")):
         raise BenchError(f"{name}: transient stopped at {times[-1]:.4g} s of {stop:.4g} s")
     return times, vectors
+
+
+def aborted(log):
+    """Whether an ngspice log tells of a transient that ngspice gave up, as on a time step too
+    small, rather than one halted at a breakpoint."""
+    text = log.read_text(errors="replace").lower() if log.is_file() else ""
+    return "aborted" in text or "timestep too small" in text
 
 
 def run_ngspice(folder, path, name):

@@ -338,3 +338,24 @@ def test_halted_transient_refuses_bad_input(stop, start, after, rises):
     # no rise to wait for, a moment past the stop, output from time 0, or output after the moment
     with pytest.raises(ring.BenchError):
         ring.halted_transient("20p", stop, start, "v(ph0)", 0.6, after, rises)
+
+
+def write_run(folder, name, stop_at, log):
+    time = np.linspace(0, stop_at, 50)
+    np.savetxt(folder / f"{name}.dat", np.column_stack([time, np.zeros_like(time)]))
+    (folder / f"{name}.log").write_text(log)
+
+
+@pytest.mark.parametrize("log, fails", [("22 : condition met: stop  when v(ph0) >= 0.6\nsimulation interrupted\n", False),
+                                        ("doAnalyses: TRAN:  Timestep too small\ntran simulation(s) aborted\n", True)])
+def test_halted_run_may_end_early_unless_aborted(monkeypatch, tmp_path, log, fails):
+    monkeypatch.setattr(ring, "run_ngspice", lambda folder, path, name: write_run(folder, name, 12e-9, log))
+    if fails:
+        with pytest.raises(ring.BenchError, match="transient stopped"):
+            ring.simulate(tmp_path, "run", "* deck\n", ["ph0"], 16e-9, halts=True)
+    else:
+        times, _ = ring.simulate(tmp_path, "run", "* deck\n", ["ph0"], 16e-9, halts=True)
+        assert times[-1] == pytest.approx(12e-9)
+    # a deck that does not halt must reach its stop
+    with pytest.raises(ring.BenchError, match="transient stopped"):
+        ring.simulate(tmp_path, "run", "* deck\n", ["ph0"], 16e-9)

@@ -656,8 +656,9 @@ three at a time. Other work kept the machine's load average at 7 to 21 on
 its 8 cores, and the same bench took up to a third more CPU time in one
 run than in another, so the first column is the first measurement and the
 second a second one of the same code beside the runs of the third column
-(trim, modes and model in pairs started together, the others a few
-minutes apart). A CI run takes each bench at its rows' corners and with
+(trim and modes in pairs started together, the others up to ten minutes
+apart, so that a bench with no change of its own, startup or core, reads
+2 to 17% less). A CI run takes each bench at its rows' corners and with
 their samples: trim at 4 corners x (1 + 4 samples), the DAC bench at 4
 corners x (1 + 8 samples) and 4 more for the DAC fault, model_steps twice
 (its row and the DAC fault on the model), counter at tt alone. The CI
@@ -727,9 +728,10 @@ clean-clone CI run (about 165 of them the kamphase run) would leave about
   0.160 to 0.067 and 0.173% of T. Pushing at tt went from -0.061 and -4.774%
   to -0.082 and -4.864%, drift from -1.720 and +1.878% to -1.751 and +1.934%,
   and the counter kept code 19 (count error 0.27 to 0.16, 2550 counts at
-  398.46 MHz). The
-  modes bench gave the same verdict on every start and the same spacing
-  errors, and its printed frequencies moved by 0.01 MHz.
+  398.46 MHz). The modes bench gave the same verdict and the same spacing
+  error on each of its 64 starts, and its printed frequencies moved by
+  0.01 MHz. The trim bench took 125 against 104 CPU s at ss_cold and 123
+  against 82 at ff_cold (pairs started together).
 - **The model's core table halts too.** Its staircase plateaus were planned
   as whole periods of the expected period (settle, measured and one more,
   15% margin), model_steps from the code 0 frequency a third under tt, so
@@ -788,4 +790,6 @@ The next cuts, in order of size: the trim bench is a third of the CPU
 time, four transients a search over 20 runs; the modes bench spends 10 ns
 of each of its 64 starts before the judged period, which the row fixes;
 and 36 of the extraction's 227 devices are dummies with all four
-terminals on one net, which every step evaluates.
+terminals on one net, which every step evaluates (dropping them would also
+shift the mismatch draws of every device after them, so the samples of the
+trim and DAC rows would change).
