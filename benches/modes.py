@@ -29,10 +29,11 @@ OPTIONS = ".option reltol=1e-3"
 # Output starts one step in, since a transient halted on its first point would start again.
 OUTPUT_FROM = 20e-12
 
-# The snapshot start runs first, for a length planned from these frequencies, which lie about a
-# fifth below the slowest corner of the slowest drawn core (floorplan 3). A ring slower than its plan
-# shows too few edges and counts as a wrong start. The other starts then run for SPARE_PERIODS
-# of the snapshot start's own period after 10 ns.
+# Every start halts at the second n0 rise after 10 ns, which ends the judged period, so the
+# lengths below only bound a start that has not reached it. The snapshot start runs first, bounded
+# by these frequencies, which lie about a fifth below the slowest corner of the slowest drawn core
+# (floorplan 3). A ring slower than its bound shows too few edges and counts as a wrong start. The
+# other starts are then bounded by SPARE_PERIODS of the snapshot start's own period after 10 ns.
 PLANNING_HZ = {0: 160e6, 63: 280e6}
 SPARE_PERIODS = 2.25
 

@@ -655,39 +655,42 @@ nominal, on floorplan 7 with the 9-unit diode (`make layout-gds`, then
 three at a time. Other work kept the machine's load average at 7 to 21 on
 its 8 cores, and the same bench took up to a third more CPU time in one
 run than in another, so the first column is the first measurement and the
-second a second one of the same code beside the runs of the third column
-(trim and modes in pairs started together, the others up to ten minutes
-apart, so that a bench with no change of its own, startup or core, reads
-2 to 17% less). A CI run takes each bench at its rows' corners and with
-their samples: trim at 4 corners x (1 + 4 samples), the DAC bench at 4
-corners x (1 + 8 samples) and 4 more for the DAC fault, model_steps twice
-(its row and the DAC fault on the model), counter at tt alone. The CI
-minutes below take the tt cost at every corner.
+second one of the same code started together with the run of the third
+column (in pairs, two pairs or a pair and a single run at a time; model
+and model_steps against the halted staircase ran some minutes after their
+pair). A CI run takes each bench at its rows' corners and with their
+samples: trim at 4 corners x (1 + 4 samples), the DAC bench at 4 corners x
+(1 + 8 samples) and 4 more for the DAC fault, model_steps twice (its row
+and the DAC fault on the model), counter at tt alone. The CI minutes below
+take the tt cost at every corner and the paired measurement.
 
-| Bench | Runs in CI | CPU s before, first | CPU s before, beside | CPU s after | CI CPU min before (beside) | CI CPU min after |
-|---|---|---|---|---|---|---|
-| trim | 20 | 166 | 143 | 116 | 47.8 | 38.6 |
-| modes | 4 | 855 | 702 | 510 | 46.8 | 34.0 |
-| model | 4 | 501 | 355 | 294 | 23.7 | 19.6 |
-| dac | 40 | 24 | 19 | 18 | 12.8 | 11.7 |
-| core | 4 | 205 | 163 | 135 | 10.9 | 9.0 |
-| pushing | 4 | 191 | 147 | 111 | 9.8 | 7.4 |
-| drift | 4 | 193 | 139 | 99 | 9.3 | 6.6 |
-| startup | 4 | 152 | 117 | 115 | 7.8 | 7.7 |
-| model_steps | 2 | 169 | 152 | 85 | 5.1 | 2.8 |
-| counter | 1 | 111 | 84 | 56 | 1.4 | 0.9 |
-| sum of the simulated benches | | | | | 175.4 | 138.3 |
-| typ (`make typ`, no CI bench) | 0 | 68 (30 ns deck at 10 ps, code 26) | | 18.5 (code 27) | | |
+| Bench | Runs in CI | CPU s before, first | CPU s before, paired | CPU s after | Change | CI CPU min before | CI CPU min after |
+|---|---|---|---|---|---|---|---|
+| trim | 20 | 166 | 143 | 116 | -19% | 47.8 | 38.6 |
+| modes | 4 | 855 | 702 | 510 | -27% | 46.8 | 34.0 |
+| model | 4 | 501 | 355 | 294 | -17% | 23.7 | 19.6 |
+| dac | 40 | 24 | 26 | 20 | -26% | 17.6 | 13.1 |
+| core | 4 | 205 | 161 | 163 | +1% | 10.7 | 10.9 |
+| pushing | 4 | 191 | 152 | 131 | -14% | 10.2 | 8.7 |
+| drift | 4 | 193 | 154 | 113 | -27% | 10.3 | 7.5 |
+| startup | 4 | 152 | 134 | 122 | -8% | 8.9 | 8.2 |
+| model_steps | 2 | 169 | 152 | 84 | -44% | 5.1 | 2.8 |
+| counter | 1 | 111 | 94 | 68 | -28% | 1.6 | 1.1 |
+| sum of the simulated benches | | | | | -21% | 182.5 | 144.5 |
+| typ (`make typ`, no CI bench) | 0 | 68 (30 ns deck at 10 ps, code 26) | | 18.5 (code 27) | | | |
 
-The logic, flow and faults other than the DAC ones are not in the sum.
-`python3 -m pytest -q tests` took 32.7 s and 32.9 CPU s before and 28.8 s
-and 27.3 CPU s after (546 tests against 519), half a CPU minute.
-`signoff run signoff/core.toml -j 3` took CORE_TOML_WALL and CORE_TOML_CPU
-(this round changes nothing in it). With the run-to-run spread above, the sum
+The core and startup benches are decks of fixed length and took KLU alone
+(+1% and -8%, within the spread), the DAC bench, whose 64 operating points
+factor the matrix many times each, 26% less. The logic, flow and faults
+other than the DAC ones are not in the sum. `python3 -m pytest -q tests`
+took 32.7 s and 32.9 CPU s before and 29.6 s and 28.1 CPU s after (548
+tests against 519), half a CPU minute. `signoff run signoff/core.toml -j 3`
+took 7.9 minutes and 10.8 CPU minutes (SIGNOFF PASS, faults 322 s; this
+round changes nothing in it). With the run-to-run spread above, the sum
 says more as a ratio than as minutes: the simulated benches take about a
 fifth less CPU time than before, which on the 180 CPU minutes of the last
 clean-clone CI run (about 165 of them the kamphase run) would leave about
-145 minutes in all.
+145 minutes in all. No clean-clone CI run was made in this round.
 
 ### Halted transients, KLU and make typ
 
@@ -768,7 +771,10 @@ clean-clone CI run (about 165 of them the kamphase run) would leave about
   the spacing of every phase, phase error, supply current, power and
   cpu_s, the CPU seconds of its ngspice run. At tt, code 27 it gave 437.02
   MHz, 0.099% of T and 423.0 uA in 18.5 CPU s (17 s wall for the
-  simulation). TYP_TIMING
+  simulation), where the old deck gave 436.55 MHz, 0.105% and 422.5 uA.
+  `rm -rf build && time make typ` in a fresh clone with an empty HOME took
+  22.8 s (layout, extraction and the run, load average 16), and the old
+  deck 67.4 s in the same way.
 
 Tried and not kept:
 
