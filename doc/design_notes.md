@@ -733,8 +733,10 @@ clean-clone CI run (about 165 of them the kamphase run) would leave about
   and the counter kept code 19 (count error 0.27 to 0.16, 2550 counts at
   398.46 MHz). The modes bench gave the same verdict and the same spacing
   error on each of its 64 starts, and its printed frequencies moved by
-  0.01 MHz. The trim bench took 125 against 104 CPU s at ss_cold and 123
-  against 82 at ff_cold (pairs started together).
+  0.01 MHz. The trim bench took 125 CPU s before and 104 after at ss_cold,
+  and 123 and 82 at ff_cold (pairs started together). The measured periods
+  are the same two as before, and SETTLE_PERIODS is the bench's own
+  setting; the runs no longer settle longer than it by chance of the plan.
 - **The model's core table halts too.** Its staircase plateaus were planned
   as whole periods of the expected period (settle, measured and one more,
   15% margin), model_steps from the code 0 frequency a third under tt, so
@@ -752,7 +754,13 @@ clean-clone CI run (about 165 of them the kamphase run) would leave about
   up to 0.16% low, which with the whole-circuit runs reading high would have
   taken model_agreement from 0.35 to about 0.62%. The model bench's
   freq_error_pct is now 0.432% at tt against 0.353%, its circuit
-  frequencies 0.04 to 0.15% higher as above.
+  frequencies 0.04 to 0.15% higher as above, and 0.399% at ff_cold
+  against 0.166%, where the circuit's code 63 reads 599.50 against 597.99
+  MHz and the model's 597.11 against 597.00 MHz. That is the largest move
+  of a judged figure in this round, 0.23 points of the row's 2%. At
+  ff_cold the model bench took 487 CPU s before and 357 after (not started
+  together), and the modes bench 748 and 618 (together), with the same
+  verdict and spacing error on every start.
 - **KLU.** `klu` in the [spice] options of signoff/kamphase.toml reaches
   every deck through the header, and the command benches include
   $SIGNOFF_HEADER in theirs (their logs say "Using KLU as Direct Linear
