@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from ring import BenchError, environment, figure, library_lines, report, simulate  # noqa: E402
+from ring import BenchError, environment, figure, halted_transient, library_lines, report, simulate  # noqa: E402
 
 CURRENTS = {0: 24e-6, 63: 55.5e-6}     # control current at codes 0 and 63
 STATES = range(32)                      # bit k is the starting level of node k
@@ -26,11 +26,14 @@ VECTORS = [f"v(xcore.{node})" for node in NODES]
 # 10 ns by under 0.1% of T there and saves about a fifth of the run.
 STEP = "20p"
 OPTIONS = ".option reltol=1e-3"
+# Output starts one step in, since a transient halted on its first point would start again.
+OUTPUT_FROM = 20e-12
 
-# The snapshot start runs first, for a length planned from these frequencies, which lie about a
-# fifth below the slowest corner of the slowest drawn core (floorplan 3). A ring slower than its plan
-# shows too few edges and counts as a wrong start. The other starts then run for SPARE_PERIODS
-# of the snapshot start's own period after 10 ns.
+# Every start halts at the second n0 rise after 10 ns, which ends the judged period, so the
+# lengths below only bound a start that has not reached it. The snapshot start runs first, bounded
+# by these frequencies, which lie about a fifth below the slowest corner of the slowest drawn core
+# (floorplan 3). A ring slower than its bound shows too few edges and counts as a wrong start. The
+# other starts are then bounded by SPARE_PERIODS of the snapshot start's own period after 10 ns.
 PLANNING_HZ = {0: 160e6, 63: 280e6}
 SPARE_PERIODS = 2.25
 
@@ -49,7 +52,10 @@ def deck(libraries, name, vsup, current, state, stop):
         f".ic {levels}",
         ".control",
         "save " + " ".join(VECTORS),
-        f"tran {STEP} {stop * 1e9:.1f}n",
+    ]
+    # the run halts at the n0 rise that ends the judged periods, or runs on to stop
+    lines += halted_transient(STEP, stop, OUTPUT_FROM, VECTORS[0], vsup / 2, JUDGED_AFTER, JUDGED_PERIODS + 1)
+    lines += [
         f"wrdata {name}.dat " + " ".join(VECTORS),
         ".endc",
         ".end",
@@ -86,7 +92,7 @@ def run_code(folder, libraries, vsup, code):
         name = f"modes_code{code}_state{state:02d}"
         text = deck(libraries, name, vsup, current, state, stop)
         began = time.monotonic()
-        time_axis, vectors = simulate(folder, name, text, NODES, stop)
+        time_axis, vectors = simulate(folder, name, text, NODES, stop, halts=True)
         nodes = [vectors[node] for node in NODES]
         right, detail = judge(time_axis, nodes, vsup)
         report(f"code {code}, n0..n4 = {state_label(state)}: {'right' if right else 'WRONG'}, "
