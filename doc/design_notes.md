@@ -516,9 +516,25 @@ ring's low level (9.2% of vdd at ff_cold) and power at tt (503.7 uW).
   taller enable device moves the switch row's well tie too far from the
   devices. The enable stays at 6 um.
 
-At ss_cold, 1.08 V, code 63 the stack above the starving device drops
-about 0.1 V at the top of a rise (`benches/headroom.py`, see the final
-figures below), against 0.13 V (68 and 65 mV) before.
+The committed core keeps the floorplan of floorplan 7 with the new sizes
+and measures 72.72 x 42.84 um (3115 um2), shorter than before because the
+3.5 um sink fits the mirror row. Its node table (`signoff extract` of the
+committed layout, layout/node_table.py), in fF:
+
+| node | vss | vdd | n0 | n1 | n2 | n3 | n4 | se | ne | sp | sn | buffer | rest | total |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| n0 | 3.27 | 1.80 | 0.00 | 0.66 | 2.14 | 0.78 | 0.60 | 1.97 | 1.17 | 0.00 | 0.02 | 0.45 | 1.93 | 14.81 |
+| n1 | 1.94 | 2.24 | 0.66 | 0.00 | 0.70 | 1.82 | 1.95 | 1.97 | 1.15 | 0.00 | 0.01 | 0.80 | 1.50 | 14.74 |
+| n2 | 2.29 | 2.12 | 2.14 | 0.70 | 0.00 | 0.57 | 2.07 | 1.97 | 1.15 | 0.00 | 0.02 | 0.59 | 1.50 | 15.13 |
+| n3 | 2.32 | 2.66 | 0.78 | 1.82 | 0.57 | 0.00 | 0.83 | 2.00 | 1.15 | 0.01 | 0.01 | 0.94 | 1.48 | 14.58 |
+| n4 | 2.20 | 2.24 | 0.60 | 1.95 | 2.07 | 0.83 | 0.00 | 1.97 | 1.15 | 0.00 | 0.01 | 0.68 | 1.58 | 15.28 |
+
+The stage nodes carry 7.31 fF (sp), 4.73 fF (se), 4.43 fF (ne) and 4.86 to
+4.89 fF (sn) of wiring. The ring nodes gained about 1.2 fF each against
+floorplan 7, mostly to se and vdd from the wider switches, and sp and se
+about 1 and 1.7 fF. Both stay above the node budget's 6 fF and the 3 fF
+that E3 allows sp and se, and the head start rose with them (26.2% of vdd
+at tt in the core bench on trial 15, against 19.8%).
 
 ### Failures met in the redraw
 
