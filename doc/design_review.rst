@@ -321,9 +321,11 @@ case, and the case stands in signoff/pending until then.
      - Enable and switches widened until the stack above the starving
        device drops at most about 0.1 V at ss_cold, 1.08 V, code 63, so Ip
        sets the rise.
-     - The ring-node rise time at ss_cold growing with vdd (design notes,
-       Where the headroom goes, to be recorded with the starved stack), and
-       the pushing rows at every corner.
+     - Project row starved_rise: the slowest ring node's rise grows from
+       1.08 to 1.32 V at every corner (pushing bench, extracted). The
+       headroom reruns and the sizing trials in the design notes (Where
+       the headroom goes, Starved stack), and the pushing rows at every
+       corner.
    * - B7
      - A loop on vbp has about 7 degrees of phase margin: the replica node
        has a pole near 30 MHz and a gain of about 30, and an amplifier on
@@ -339,8 +341,10 @@ case, and the case stands in signoff/pending until then.
      - high
      - The diode keeps driving vbp.
      - Dropped: by hand, a loop settles a hundred to a thousand times slower
-       than the diode. The trim bench's frequency against a run read after
-       more periods, once at ss_cold and ff_cold: to be recorded.
+       than the diode. The trim bench's reading (periods 3 and 4 after en)
+       against the same deck read near 80 ns, once on the extraction of
+       the starved core: +0.029% at ss_cold, code 27, and -0.021% at
+       ff_cold, code 15 (design notes, Starved stack).
    * - B9
      - A replica of the pull-up is the wrong copy: a one-switch replica
        reads about 75 mV less headroom than the ring, and at 1/5 to 1/8 of

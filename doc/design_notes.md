@@ -512,6 +512,11 @@ ring's low level (9.2% of vdd at ff_cold) and power at tt (503.7 uW).
   switches (trial 16) the modes bench found no wrong start at tt and
   ff_cold (`signoff sim ... modes`, extracted). The enable went to 4 um,
   which keeps the pushing of trial 14 and a head start of 26.2% at tt.
+- **The diode still settles the bias.** The trim bench reads periods 3
+  and 4 after en. The same deck of the whole run of the committed core,
+  run by hand to 82 ns, read +0.029% against its last two periods at
+  ss_cold, code 27 (400.43 against 400.32 MHz) and -0.021% at ff_cold,
+  code 15 (402.14 against 402.22 MHz).
 - **Enable at 7 and 8 um.** Both failed LU.a in the kit's DRC, because the
   taller enable device moves the switch row's well tie too far from the
   devices. The enable stays at 6 um.
