@@ -512,6 +512,13 @@ ring's low level (9.2% of vdd at ff_cold) and power at tt (503.7 uW).
   switches (trial 16) the modes bench found no wrong start at tt and
   ff_cold (`signoff sim ... modes`, extracted). The enable went to 4 um,
   which keeps the pushing of trial 14 and a head start of 26.2% at tt.
+- **The plain ring's wiring still fits.** The phase row's deck at tt and
+  37 uA (hand runs with the tt header of the whole run) gave 611.27 MHz on
+  the schematic core, 392.59 and 293.98 MHz with 10 and 20 fF added to
+  every ring node, and 462.31 MHz on the extraction. The devices act as
+  about 18 fF of grounded load (20.2 fF before the wider switches and the
+  smaller buffer input), and 18.0 fF x (611.27 / 462.31 - 1) = 5.8 fF, so
+  the core bench's cwire stays at 5.8 fF.
 - **The diode still settles the bias.** The trim bench reads periods 3
   and 4 after en. The same deck of the whole run of the committed core,
   run by hand to 82 ns, read +0.029% against its last two periods at
