@@ -124,7 +124,7 @@ def read_run(path):
         vsup = supply(name, vectors)
         start, stop = window(time, vectors, vsup)
         nodes = {node: vectors[node] for node in ring.RING_NODES}
-        rise, fall = edge_times(time, nodes, vsup, start, stop, minimum=ring.MEASURE_PERIODS)
+        rise, fall = edge_times(time, nodes, vsup, start, stop)
     except MeasureError as error:
         raise MeasureError(f"{path}: {error}") from None
     return RunEdges(name=name, vsup=vsup, frequency=ring.MEASURE_PERIODS / (stop - start),

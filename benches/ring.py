@@ -286,7 +286,7 @@ def figures(name, code, vsup, times, vectors, ph0_edges, enabled):
     # imported here because edges.py reads this module's vector names
     import edges as node_edges
     rise_times, _ = node_edges.edge_times(times, {node: vectors[node] for node in RING_NODES}, vsup,
-                                          start, stop, minimum=MEASURE_PERIODS)
+                                          start, stop)
 
     run = Run(
         name=name,
