@@ -528,6 +528,28 @@ ring's low level (9.2% of vdd at ff_cold) and power at tt (503.7 uW).
   taller enable device moves the switch row's well tie too far from the
   devices. The enable stays at 6 um.
 
+The headroom reruns of the committed core (`python3 benches/headroom.py`
+on the pushing bench's folder of the whole run of signoff/kamphase.toml
+on this core, no mismatch) give, for stage 0:
+
+| Corner | vdd | code | MHz | n0 rise, worst | vdd - sp | sp - se | se - n0 | vdss | rise saturated | Ip peak / saturated (uA) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold | 1.08 | 22 | 382.8 | 476, 493 | 142 | 34 | 40 | 187 | 45% | 48.9 / 54.9 |
+| ss_cold | 1.2 | 22 | 398.4 | 515, 541 | 178 | 29 | 34 | 189 | 97% | 53.4 / 56.7 |
+| ss_cold | 1.32 | 22 | 406.0 | 553, 585 | 205 | 27 | 32 | 192 | 100% | 57.2 / 59.3 |
+| ss_cold | 1.08 | 63 | 501.9 | | 122 | 44 | 51 | 216 | 0% | 67.9 / 82.5 |
+| ff_cold | 1.08 | 11 | 408.2 | 552, 586 | 168 | 21 | 26 | 181 | 97% | 48.8 / 51.4 |
+| ff_cold | 1.2 | 11 | 401.3 | 594, 641 | 196 | 20 | 24 | 184 | 100% | 52.6 / 54.3 |
+| ff_cold | 1.32 | 11 | 382.1 | 651, 732 | 225 | 17 | 21 | 188 | 100% | 56.1 / 57.3 |
+
+Voltages are in mV at the top of a rise (n0 at 80% of vdd), edges in ps.
+At ss_cold, 1.08 V, code 63 the enable and switches now drop 95 mV there
+(44 and 51), against 133 mV before, and the peak pull-up current is 82% of
+the starving device's saturated current, against 66%. In the last 20% of
+a rise only 0.2 vdd is left across the whole stack, so the starving device
+leaves saturation there at every size. The rise at ss_cold now grows with
+vdd as at ff_cold.
+
 The committed core keeps the floorplan of floorplan 7 with the new sizes
 and measures 72.72 x 42.84 um (3115 um2), shorter than before because the
 3.5 um sink fits the mirror row. Its node table (`signoff extract` of the
