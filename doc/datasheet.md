@@ -38,39 +38,43 @@ Operating range: 1.08 to 1.32 V, -20 to 85 C. The corners are tt (1.2 V,
 ## Results
 
 Every figure below comes from the whole `signoff run signoff/kamphase.toml`
-that `.ci/run` made on a clean clone of commit a78515b on 2026-12-26,
-unless the run column names another. It ended SIGNOFF PASS. That run
-simulates the drawn core's C-only extraction (floorplan 7 of the design
-notes) with the schematics of the bias and the DAC, so its whole-circuit
-figures are marked extracted. Mismatch rows use four fixed seeds a corner
-(eight for the DAC). The drawn core's own rows come from `signoff run
-signoff/core.toml` in the same CI run, which also ended SIGNOFF PASS.
+made on commit 2dbc40a on 2026-12-26 (eight cores, shared with the corner
+sweep), unless the run column names another. It ended SIGNOFF PASS. That
+run simulates the drawn core's C-only extraction with the schematics of the
+bias and the DAC, so its whole-circuit figures are marked extracted.
+Mismatch rows use four fixed seeds a corner (eight for the DAC). The drawn
+core's own rows come from `signoff run signoff/core.toml` on the same
+commit, which also ended SIGNOFF PASS.
 
 | Figure | Value | Limit | Source and run |
 |---|---|---|---|
-| Trimmed frequency error, tt | -0.48% at code 19 (398.08 MHz) | within 1.5% | trim bench, extracted |
-| Trimmed frequency error, 4 corners x 4 seeds | -0.65 to +0.22% | within 1.5% | trim bench, extracted |
-| Trimmed code, no mismatch | 19 tt, 35 ss_hot, 41 ss_cold, 24 ff_cold | | trim bench, extracted |
-| Code 63 at ss_cold, 4 seeds | 436.4 to 441.5 MHz | | trim bench, extracted |
-| Phase spacing error, worst of 4 corners x 4 seeds | 1.31% (code 0), 1.42% (code 63), 1.36% (trimmed) | 3% | trim bench, extracted |
-| Ring node levels, codes 0, 63 and trimmed | low at most 5.5%, high at least 97.8% of vdd | 10% and 90% | trim bench, extracted |
-| Smallest swing of the five phases | 102.7% of vdd | at least 90% | trim bench, extracted |
-| Power at the trimmed code, tt | 464 uW | 500 uW | trim bench, extracted |
-| Supply pushing, 1.08 V from 1.2 V | -7.64 to +4.64% | within 8% (stretch 3%, missed) | pushing bench, extracted |
-| Supply pushing, 1.32 V from 1.2 V | -7.24 to +0.54% | within 8% (stretch 3%, missed) | pushing bench, extracted |
-| Temperature drift, -20 C from 27 C | -1.72 to +0.53% | within 10% (stretch 4%, met) | drift bench, extracted |
-| Temperature drift, 85 C from 27 C | -0.87 to +2.22% | within 10% (stretch 4%, met) | drift bench, extracted |
-| Start-up, enable to full swing | 7.17 ns tt, 8.14 ns worst (ss_cold) | 20 ns | startup bench, extracted |
+| Trimmed frequency error, tt | +0.06% at code 15 (400.23 MHz) | within 1.5% | trim bench, extracted |
+| Trimmed frequency error, 4 corners x 4 seeds | -0.30 to +0.53% | within 1.5% | trim bench, extracted |
+| Trimmed code, no mismatch | 15 tt, 22 ss_hot, 27 ss_cold, 15 ff_cold | | trim bench, extracted |
+| Code 63 at ss_cold, 4 seeds | 500.1 to 507.5 MHz | | trim bench, extracted |
+| Phase spacing error, worst of 4 corners x 4 seeds | 1.53% (code 0), 1.03% (code 63), 1.36% (trimmed) | 3% | trim bench, extracted |
+| Ring node levels, codes 0, 63 and trimmed, no mismatch | low at most 6.8%, high at least 97.5% of vdd | 10% and 90% | trim bench, extracted |
+| Ring node low level, 4 corners x 4 seeds | at most 11.6% of vdd (ff_cold, seed 3) | 10% (no mismatch) | trim bench, extracted |
+| Smallest swing of the five phases | 102.1% of vdd | at least 90% | trim bench, extracted |
+| Power at the trimmed code, tt | 475 uW | 500 uW | trim bench, extracted |
+| Supply pushing, 1.08 V from 1.2 V | -3.90 to +1.71% | within 8% (stretch 3%, missed) | pushing bench, extracted |
+| Supply pushing, 1.32 V from 1.2 V | -4.78 to +1.91% | within 8% (stretch 3%, missed) | pushing bench, extracted |
+| Supply pushing, 4 corners x 4 seeds | -4.89 to +3.56% at 1.08 V, -5.88 to +3.56% at 1.32 V | 6% (sweep target) | make corners, extracted |
+| Ring node rise from 1.08 to 1.32 V | grows by 18.7% (ss_cold) to 24.8% (ff_cold) | above 0 | pushing bench, extracted |
+| Temperature drift, -20 C from 27 C | -1.52 to +4.10% | within 10% (stretch 4%, missed at ff_cold) | drift bench, extracted |
+| Temperature drift, 85 C from 27 C | -5.12 to +2.53% | within 10% (stretch 4%, missed at ff_cold) | drift bench, extracted |
+| Start-up, enable to full swing | 6.80 ns tt, 7.69 ns worst (ss_cold) | 20 ns | startup bench, extracted |
 | DAC smallest step, 8 seeds a corner | 0.81 LSB | above 0 | dac bench, schematic |
-| Skewed ring over a plain ring of the same cells, 37 uA | +22.1% tt, +17.4% to +25.7% over the corners | at least 0 | core bench, extracted |
+| Skewed ring over a plain ring of the same cells, 37 uA | +21.2% tt, +18.3% to +24.7% over the corners | at least 0 | core bench, extracted |
+| Head start (node j when node j-1 crosses mid-rail) | 25.6 to 26.8% of vdd | | core bench, extracted |
 | Starts from the 32 logic states not in the intended order | 0 of 64 at every corner | 0 | modes bench, extracted |
-| Model frequency against the whole circuit, codes 0, 32, 63 | 0.35% worst (tt), 0.17% ff_cold | 2% | model bench, model and extracted |
-| Model code steps, tt | +0.55% smallest, +1.80% largest | above 0 | model_steps bench, model |
-| Serial count against the transistor frequency, tt | 0.27 counts (2548 at 398.08 MHz) | 1 count | counter bench, extracted and model with logic |
-| Logic bench failures, unknown outputs after reset | 0 of 29 cases, 0 | 0 | logic bench, RTL and model |
+| Model frequency against the whole circuit, codes 0, 32, 63 | 0.36% worst (tt), 0.11% ff_cold | 2% | model bench, model and extracted |
+| Model code steps, tt | +0.64% smallest, +1.53% largest | above 0 | model_steps bench, model |
+| Serial count against the transistor frequency, tt | 0.51 counts (expected 2561.5) | 1 count | counter bench, extracted and model with logic |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0 | logic bench, RTL and model |
 | Test block setup and hold slack, slow and fast Liberty, 5% derate | +0.297 ns, +0.124 ns | at least 0 | flow bench, routed netlist |
 | Test block router violations | 0 | 0 | flow bench, routed layout |
-| Drawn core alone at 37 uA | 442.4 MHz and 0.111% phase error at tt, 0.111 to 0.272% over the corners | phase error 0.5% | core phase bench of signoff/core.toml, extracted |
+| Drawn core alone at 37 uA | phase error CORE_PHASE | phase error 0.5% | core phase bench of signoff/core.toml, extracted |
 
 ## Code to frequency
 
@@ -84,52 +88,60 @@ from a run's folder with benches/curves.py.
 
 | Corner | Code 0 | Code 32 | Code 63 | Model error, worst of the three |
 |---|---|---|---|---|
-| tt | 298.7 MHz | 459.1 MHz | 571.6 MHz | 0.35% |
-| ss_hot | 294.6 MHz | 394.1 MHz | 448.6 MHz | 0.32% |
-| ss_cold | 278.5 MHz | 381.0 MHz | 438.0 MHz | 0.28% |
-| ff_cold | 273.7 MHz | 443.0 MHz | 598.0 MHz | 0.17% |
+| tt | 327.6 MHz | 478.9 MHz | 608.9 MHz | 0.36% |
+| ss_hot | 308.4 MHz | 432.9 MHz | 514.5 MHz | 0.31% |
+| ss_cold | 294.7 MHz | 417.1 MHz | 501.9 MHz | 0.22% |
+| ff_cold | 326.6 MHz | 485.4 MHz | 628.5 MHz | 0.11% |
 
 The frequencies are the whole circuit's (model bench, extracted). One code
-moves the frequency by 0.34 to 1.97% over the corners (model), the largest
+moves the frequency by 0.46 to 1.60% over the corners (model), the largest
 steps at the low codes, and every trimmed frequency of the run lies within
-0.65% of 400 MHz.
+0.53% of 400 MHz.
 
 ## Phase spacing
 
 Phase spacing is taken in pin order, ph[k] after ph[k-1] and ph0 after ph4,
 so a wrong pin map fails rather than being sorted away. Without mismatch
-the whole circuit spaces its phases within 0.30% of T at the trimmed code
+the whole circuit spaces its phases within 0.41% of T at the trimmed code
 at every corner (trim bench, extracted). With four mismatch seeds a corner
-the worst error is 1.31% of T at code 0 (ff_cold), 1.42% at code 63 and
-1.36% at the trimmed code (ss_cold), against 3%. The drawn core alone at
-37 uA gives 0.111 to 0.272% over the corners (signoff/core.toml,
+the worst error is 1.53% of T at code 0, 1.03% at code 63 and 1.36% at the
+trimmed code, against 3%. Most of it is the ring's own: the ring nodes of
+the worst seed are spaced nearly as far off as the phases, because a
+starved stage follows the mismatch of its own Ip/In. The drawn core alone
+at 37 uA gives CORE_PHASE_RANGE over the corners (signoff/core.toml,
 extracted).
 
 ## Power
 
-At the trimmed code at tt (code 19, 398.08 MHz) the IP draws 464 uW from
-vdd: 81 uW in the bias, DAC and diodes and 384 uW in the ring and buffers
-with their flop loads (trim bench, extracted). The 20 uA reference comes
-from the bench's own supply and is not counted.
+At the trimmed code at tt (code 15, 400.23 MHz) the IP draws 475 uW from
+vdd: 82 uW in the bias, DAC, diodes and supply sink and 393 uW in the ring
+and buffers with their flop loads (trim bench, extracted). The 20 uA
+reference comes from the bench's own supply and is not counted.
 
 ## Start-up
 
 The ring starts from its snapshot. Enable to the first ph0 period at full
-swing on every phase takes 7.17 ns at tt and 8.14 ns at worst (ss_cold),
+swing on every phase takes 6.80 ns at tt and 7.69 ns at worst (ss_cold),
 the worst of a first start and a restart after the shortest 5 ns stop at
-codes 0 and 63 (startup bench, extracted). The model starts its first ph0
-rise 2.3 to 3.8 ns after en over its table's currents (model bench, tt),
-the delay that the core shows at that current.
+codes 0 and 63 (startup bench, extracted).
 
 ## Supply pushing and temperature drift
 
-At the code trimmed at 1.2 V the frequency moves by -7.64 to +4.64% at
-1.08 V and by -7.24 to +0.54% at 1.32 V over the corners (pushing bench,
-extracted). At the code trimmed at 27 C it moves by -1.72 to +0.53% at
--20 C and by -0.87 to +2.22% at 85 C (drift bench, extracted). The rows of
-8% and 10% are met, the supply row with 0.36% to spare at ss_cold, 1.08 V.
-The supply stretch rows of 3% are missed at ss_cold and ff_cold, and
-signoff prints them as notes. The drift stretch rows of 4% are met.
+At the code trimmed at 1.2 V the frequency moves by -3.90 to +1.71% at
+1.08 V and by -4.78 to +1.91% at 1.32 V over the corners (pushing bench,
+extracted), and by -4.89 to +3.56% and -5.88 to +3.56% over the corners
+with four mismatch seeds each (`make corners`, doc/corners.md). The ring is
+starved at every corner, so its frequency at a fixed current falls with
+vdd, and a triode sink on ictl (0.15u/3.5u, gate at vdd) raises the
+starving current with vdd. The stretch rows of 3% are missed at ss_cold,
+1.08 V and at ff_cold, 1.32 V, because one sink cannot serve both corners
+(design notes, Starved stack).
+
+At the code trimmed at 27 C the frequency moves by -1.52 to +4.10% at
+-20 C and by -5.12 to +2.53% at 85 C (drift bench, extracted). The 10% rows
+are met. The drift stretch rows of 4% are missed at ff_cold, 1.32 V, where
+the sink's current falls with temperature and carries the diode current
+with it.
 
 ## Frequency test
 
@@ -155,22 +167,19 @@ sample and raises it again one tclk period later for the next measurement.
 
 The tester's trim (`make trimtest`) reads the count at codes 0 and 63 on
 the model and the test logic, then guesses on a straight line between the
-two codes that bracket 2560 until neighbouring codes do. It took five to
-seven reads a corner (benches/trimtest.py of 2026-12-26 on commit a78515b,
-with the model tables and the transistor codes of the CI run above,
-`--runs` on its run folder):
+two codes that bracket 2560 until neighbouring codes do. It took four or
+five reads a corner (`python3 benches/trimtest.py --runs` on the folder of
+the whole run above, with its model tables and transistor codes):
 
 | Corner | Count at 0 | Count at 63 | Chosen code | Count | Residual error | Transistor trim code |
 |---|---|---|---|---|---|---|
-| tt | 1911 | 3647 | 20 | 2573 | +0.51% | 19 |
-| ss_hot | 1883 | 2868 | 35 | 2557 | -0.12% | 35 |
-| ss_cold | 1780 | 2802 | 41 | 2562 | +0.08% | 41 |
-| ff_cold | 1751 | 3821 | 24 | 2567 | +0.27% | 24 |
+| tt | 2097 | 3883 | 15 | 2561 | +0.04% | 15 |
+| ss_hot | 1972 | 3288 | 22 | 2549 | -0.43% | 22 |
+| ss_cold | 1885 | 3210 | 27 | 2559 | -0.04% | 27 |
+| ff_cold | 2088 | 4018 | 15 | 2575 | +0.59% | 15 |
 
-The code found by count equals the transistor trim bench's code at three
-corners. At tt the count picks code 20 (+0.51% on the model) where the
-trim bench picked code 19 (-0.48% on the transistors), the two codes lying
-about equally far from 400 MHz.
+The code found by count equals the transistor trim bench's code at every
+corner.
 
 ## Real-number model
 
@@ -200,7 +209,7 @@ test is timed with recovery and removal. Both Liberty corners (slow
 ## Drawn core
 
 The ring, its five buffers and the bias diodes are drawn in Magic Tcl
-(layout/core.tcl) on 82.38 x 40.84 um (3364 um2), with 0 DRC errors and an
+(layout/core.tcl) on 72.72 x 42.84 um (3115 um2), with 0 DRC errors and an
 LVS match (signoff/core.toml). Our own script holds LU.b and the wide-metal
 spacing rules on it (`make rules`).
 
@@ -209,8 +218,9 @@ spacing rules on it (`make rules`).
 The ring tracks run on Metal5 over the gap between the switch rows, in the
 order n0, n2, n4, n1, n3 at a 2.0 um pitch, and each stage's ring drains
 are joined by a Metal3 strap over its devices. Each extracted ring node
-carries 13.4 to 14.1 fF of wiring (node table of the design notes, read
+carries 14.6 to 15.3 fF of wiring (node table of the design notes, read
 from `signoff extract` by layout/node_table.py), above the 6 fF that the
-node budget gives it. The bias diode therefore has 9 units, for
-Ip = 14/9 ictl. The whole-circuit figures above are all from this
-extraction.
+node budget gives it. The bias diode has 10 units, for Ip = 14/10 of the
+diode current, and the stage has a 4 um enable and two 2.5 um PMOS
+switches, so the starving device sets the rise at ss_cold. The
+whole-circuit figures above are all from this extraction.
