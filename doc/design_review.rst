@@ -237,11 +237,14 @@ case, and the case stands in signoff/pending until then.
        start grows with their share of the node (0.29 at a 35 fF node with
        7 fF on each).
      - high
-     - Starving devices beside their own switches. sp carries 6.3 fF and sn
-       4.9 fF of wiring, above the 3 fF aimed for, because a narrower tile
-       puts the fourteen PMOS fingers in two rows. The head start is 19.1
-       to 20.2% of vdd over the corners, against 17 to 18% on the
-       schematic.
+     - Starving devices beside their own switches. sp carries 7.3 fF, se
+       4.7 fF and sn 4.9 fF of wiring, above the 3 fF aimed for, because a
+       narrower tile puts the fourteen PMOS fingers in two rows and the
+       starved stack widened the enable and switches. The head start is
+       25.6 to 26.8% of vdd over the corners (19.1 to 20.2% before the
+       starved stack), against 17 to 18% on the schematic. A 6 um enable
+       (28.7% at tt) gave wrong and dead starts in the modes bench, so the
+       enable stays at 4 um.
      - core bench headstart_pct at every corner, ring_low, ring_high and
        modes_wrong_starts, all on the extraction.
    * - E4
