@@ -74,7 +74,7 @@ commit, which also ended SIGNOFF PASS.
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0 | logic bench, RTL and model |
 | Test block setup and hold slack, slow and fast Liberty, 5% derate | +0.297 ns, +0.124 ns | at least 0 | flow bench, routed netlist |
 | Test block router violations | 0 | 0 | flow bench, routed layout |
-| Drawn core alone at 37 uA | phase error CORE_PHASE | phase error 0.5% | core phase bench of signoff/core.toml, extracted |
+| Drawn core alone at 37 uA | 462.5 MHz and 0.196% phase error at tt, 0.122 to 0.412% over the corners | phase error 0.5% | core phase bench of signoff/core.toml, extracted |
 
 ## Code to frequency
 
@@ -108,7 +108,7 @@ the worst error is 1.53% of T at code 0, 1.03% at code 63 and 1.36% at the
 trimmed code, against 3%. Most of it is the ring's own: the ring nodes of
 the worst seed are spaced nearly as far off as the phases, because a
 starved stage follows the mismatch of its own Ip/In. The drawn core alone
-at 37 uA gives CORE_PHASE_RANGE over the corners (signoff/core.toml,
+at 37 uA gives 0.122 to 0.412% over the corners (signoff/core.toml,
 extracted).
 
 ## Power
