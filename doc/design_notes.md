@@ -524,6 +524,22 @@ ring's low level (9.2% of vdd at ff_cold) and power at tt (503.7 uW).
   run by hand to 82 ns, read +0.029% against its last two periods at
   ss_cold, code 27 (400.43 against 400.32 MHz) and -0.021% at ff_cold,
   code 15 (402.14 against 402.22 MHz).
+- **Bench flops settled mid-rail.** In trials 10, 11 and 14 the bias share
+  read about 170 uW at tt, against 82 uW on the same runs' schematic core.
+  An operating point of the deck printed every core node at a rail and
+  64.6 uA into the core either way, and the extra 73 uA went to the bench's
+  phase-load flops, whose latches the operating point had left mid-rail
+  until the ring clocked them. The bench now resets them through a kit
+  inverter until 0.25 ns. The IP's own test-tap dummy flops are not reset,
+  and in one run of the whole signoff run on the committed core (ff_cold,
+  seed 2) the bias share read 155 uW against 95 to 105 uW in the others.
+  The running power, which the power row judges, is read after the ring has
+  clocked every flop.
+- **The rise reader cut by a halted run.** The ring-node rise figure first
+  asked for two rises of every node in the measured periods. A run halts at
+  the ph0 edge that ends them, so a node whose rise ends just after that
+  edge had one, and the corner sweep's trim_ff_1.08V_85C failed in sample 1.
+  The figure now takes every rise that ends in the measured periods.
 - **Enable at 7 and 8 um.** Both failed LU.a in the kit's DRC, because the
   taller enable device moves the switch row's well tie too far from the
   devices. The enable stays at 6 um.
