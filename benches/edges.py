@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""20-80% rise and fall times of the ring nodes in whole-circuit runs.
-
-Reads the .dat files that benches/ring.py writes (trim, pushing and drift benches, and the
-hand reruns of benches/headroom.py), over the same measured periods of ph0 that the bench
-judges (an edge counts there if it ends there), and prints each ring node's mean rise and
-fall time with the slowest node.
-
-    python3 benches/edges.py build/edges_push          # every ring.py run under a folder
-    python3 benches/edges.py a.dat b.dat               # these runs
-"""
 import re
 import sys
 from dataclasses import dataclass

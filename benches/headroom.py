@@ -1,27 +1,4 @@
 #!/usr/bin/env python3
-"""Where the headroom of a ring stage goes, from hand reruns of the pushing bench's decks.
-
-Takes the folder of a `signoff sim signoff/kamphase.toml pushing` run. For each corner in it,
-the trimmed code is the one that the bench ran at 1.08 V. The bench's decks at 1.08, 1.2 and
-1.32 V are written again with stage 0's inner nodes, the bias nodes and the operating points
-of one unit of each starving device saved, at the trimmed code and at code 63, and run in
-FOLDER/headroom/CORNER. A short DC sweep of one such starving PMOS unit at the gate voltage
-that the ring sees gives a second saturation voltage. It prints the ring nodes' edges
-(benches/edges.py) and, for stage 0 (node n0):
-
-  at the 80% crossing of each rise, vdd - sp (starving PMOS), sp - se (enable),
-  se - n0 (the two switches) and the starving unit's vdss, and the Vsd at which a unit's
-  current falls 5% below its value at 0.6 V;
-  the share of the 20-80% rise with vdd - sp above vdss;
-  at the peak starving current of each rise, that current against the saturated one, n0 and
-  the same drops;
-  at the 20% crossing of each fall, n0 - ne (switch), ne - sn (enable), sn (starving NMOS)
-  and the starving NMOS unit's vdss, and the share of the fall with sn above vdss;
-
-each the mean over the measured periods of ring.py. The tables also go to FOLDER/headroom/headroom.md.
-
-    python3 benches/headroom.py build/edges_push [-j 2]
-"""
 import argparse
 import re
 import sys
@@ -343,7 +320,7 @@ def tables(results):
 
 
 def main(arguments):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Where the headroom of a ring stage goes, from hand reruns of the pushing bench's decks.")
     parser.add_argument("folder", type=Path, help=f"run folder of signoff sim ... {BENCH}")
     parser.add_argument("-j", type=int, default=2, help="ngspice runs at a time")
     parser.add_argument("--reuse", action="store_true", help="read the transients made before instead of running them")
