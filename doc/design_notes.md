@@ -140,9 +140,11 @@ The core is drawn by layout/core.tcl on the kit's Magic device generators and
 signed off alone in signoff/core.toml (DRC, LVS, C-only extraction, the
 core's phase and swing rows at 37 uA). Floorplans 1 to 3 were drawn with
 the 14/10 mirror sizes of the time, and floorplans 4 to 8 with an 11-unit
-diode and 14 and 8 starving units. Floorplan 7 is the present drawing,
-with the 9-unit diode and the 14 um supply sink that came after it (82.38 x
-40.84 um, 3364 um2).
+diode and 14 and 8 starving units. The present drawing is floorplan 7
+with the starved stack of the section of that name (10-unit diode, 3.5 um
+supply sink, 4 um enable and 2.5 um PMOS switches), 72.72 x 42.84 um
+(3115 um2). Floorplan 7 with the 9-unit diode and the 14 um sink measured
+82.38 x 40.84 um (3364 um2).
 
 1. **Starving devices in interdigitated mirror rows.** Every stage's drain
    node above its PMOS switches (sp) carried about 35 fF of wiring and the
