@@ -1038,3 +1038,24 @@ and 36 of the extraction's 227 devices are dummies with all four
 terminals on one net, which every step evaluates (dropping them would also
 shift the mismatch draws of every device after them, so the samples of the
 trim and DAC rows would change).
+
+### The starved core in CI
+
+`.ci/run` on a clean clone of commit 6b33323 with an empty HOME, alone on
+the machine's eight cores, took 27.9 minutes and 177.5 CPU minutes (user
+10567 s and system 84 s), with both configurations at SIGNOFF PASS and 605
+unit tests passed. The kamphase run spent 1342 s in its rows and 84 s in
+its faults. The command benches log their own ngspice CPU time: modes 2650
+s, trim 2055 s, drift 535 s and pushing 524 s over their corners and
+samples, so modes and trim carry 78 of the 177.5 minutes. The rest is the
+model, model_steps, DAC, core, startup and counter benches, the flow,
+signoff/core.toml (about 11 CPU minutes) and pytest (half a minute).
+
+The cuts above took the benches of the core before this work by about a
+fifth at tt, but the starved core runs slower at code 0 at ff_cold (326.6
+against 273.7 MHz is faster, yet its modes starts at 24 uA run longer to
+the second n0 rise after 10 ns) and its trim searches take more
+transients. The run misses the 165 CPU minutes aimed for and stays under
+the 180 that a two-core machine allows, with less room than the run-to-run
+spread of a fifth seen before. It is listed in signoff/pending.
+
