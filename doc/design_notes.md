@@ -1052,10 +1052,9 @@ model, model_steps, DAC, core, startup and counter benches, the flow,
 signoff/core.toml (about 11 CPU minutes) and pytest (half a minute).
 
 The cuts above took the benches of the core before this work by about a
-fifth at tt, but the starved core runs slower at code 0 at ff_cold (326.6
-against 273.7 MHz is faster, yet its modes starts at 24 uA run longer to
-the second n0 rise after 10 ns) and its trim searches take more
-transients. The run misses the 165 CPU minutes aimed for and stays under
-the 180 that a two-core machine allows, with less room than the run-to-run
-spread of a fifth seen before. It is listed in signoff/pending.
+fifth at tt (about 145 CPU minutes estimated for that core), and this run
+on the starved core took 177.5. Which benches the starved core made longer
+was not measured bench by bench. The run misses the 165 CPU minutes aimed
+for and stays under the 180 that a two-core machine allows, with less room
+than the run-to-run spread of a fifth seen before. It is listed in signoff/pending.
 
