@@ -1056,5 +1056,9 @@ fifth at tt (about 145 CPU minutes estimated for that core), and this run
 on the starved core took 177.5. Which benches the starved core made longer
 was not measured bench by bench. The run misses the 165 CPU minutes aimed
 for and stays under the 180 that a two-core machine allows, with less room
-than the run-to-run spread of a fifth seen before. It is listed in signoff/pending.
+than the run-to-run spread of a fifth seen before. A second clean-clone
+run of the same benches (commit c4af58e, documents only since 6b33323)
+took 27.2 minutes and 163.5 CPU minutes (user 9727 s and system 82 s),
+inside the 165. The spread between the two is 8%, and the cost stays
+listed in signoff/pending.
 
