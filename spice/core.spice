@@ -8,7 +8,7 @@
 .subckt nsd_stage in_n in_p out vbp vbn en_p en_n vdd vss
 XMPS sp vbp vdd vdd sg13_lv_pmos w=14u l=0.5u ng=14    $ 14 units against the 10-unit diode, Ip = 14/10 of the diode current
 XMPE se en_p sp vdd sg13_lv_pmos w=4u l=0.13u ng=1     $ enable, wide for the rise at ss, 1.08 V, narrow for the charge that it stores
-XMPW out in_p se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ main switch, 2.5u leaves the starving device saturated at ss, 1.08 V, code 63
+XMPW out in_p se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ main switch, 2.5u so that enable and switches drop under 0.1 V at ss, 1.08 V, code 63
 XMPA out in_n se vdd sg13_lv_pmos w=2.5u l=0.13u ng=1  $ second switch, same size, so no state of the ring is static
 XMNW out in_n ne vss sg13_lv_nmos w=3u l=0.13u ng=1    $ In stays starving-limited at ss, 1.08 V, code 63
 XMNE ne en_n sn vss sg13_lv_nmos w=4u l=0.13u ng=1     $ enable
@@ -34,7 +34,7 @@ XMP2 out mid vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 * BIAS
 * the starving devices repeat the diodes' unit (1u/0.5u a finger), so Ip/In is set by counts
 .subckt core_bias vbp vbn vdd vss
-XMPD vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 units put ff_cold, 1.32 V at code 9 and ss_cold, 1.08 V at code 24
+XMPD vbp vbp vdd vdd sg13_lv_pmos w=10u l=0.5u ng=10    $ 10 units put ff_cold, 1.32 V near code 15 and ss_cold, 1.08 V near code 27
 XMPM vbn vbp vdd vdd sg13_lv_pmos w=8u l=0.5u ng=8      $ copies 8/10 of the diode current into the NMOS diode
 XMND vbn vbn vss vss sg13_lv_nmos w=4u l=0.5u ng=4
 
