@@ -1059,6 +1059,9 @@ for and stays under the 180 that a two-core machine allows, with less room
 than the run-to-run spread of a fifth seen before. A second clean-clone
 run of the same benches (commit c4af58e, documents only since 6b33323)
 took 27.2 minutes and 163.5 CPU minutes (user 9727 s and system 82 s),
-inside the 165. The spread between the two is 8%, and the cost stays
-listed in signoff/pending.
+inside the 165. A third (commit 3826e03, netlist comments only since
+c4af58e) took 31.1 minutes and 197.0 CPU minutes (user 11729 s and system
+93 s), over the 180 of a two-core machine and over 30 minutes. The same
+benches thus spread from 163.5 to 197.0 CPU minutes, and the cost stays
+listed in signoff/pending as the first thing to cut.
 
