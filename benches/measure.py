@@ -263,6 +263,45 @@ def startup_time(time, enable, phases, vsup):
     raise MeasureError("no ph0 period after enable reaches full swing on every phase")
 
 
+# SETTLING
+
+def settle_time(time, value, level, fraction):
+    """Time from which value stays within fraction of level to the end of the data.
+
+    The crossing of the band's edge is interpolated between the last sample outside the band
+    and the first one after it.
+    """
+    if not level or not np.isfinite(level):
+        raise MeasureError(f"level {level!r} gives no band to settle in")
+    band = fraction * abs(level)
+    outside = np.abs(value - level) > band
+    if outside[-1]:
+        raise MeasureError(f"the last sample lies {abs(value[-1] / level - 1) * 100:.3g}% from the level, "
+                           f"outside {fraction * 100:.3g}%")
+    if not np.any(outside):
+        return time[0]
+    last = np.nonzero(outside)[0][-1]
+    edge = level + np.sign(value[last] - level) * band
+    share = (edge - value[last]) / (value[last + 1] - value[last])
+    return time[last] + share * (time[last + 1] - time[last])
+
+
+def final_level(time, value, flat_for, tolerance):
+    """The last value, once the data have stayed within tolerance of it for flat_for seconds."""
+    if time[-1] - time[0] < flat_for:
+        raise MeasureError(f"the data span {time[-1] - time[0]:.4g} s, shorter than the flat "
+                           f"{flat_for:.4g} s that the level needs")
+    level = value[-1]
+    if not level:
+        raise MeasureError("the final value is 0, so no level is settled")
+    tail = value[time >= time[-1] - flat_for]
+    change = np.max(np.abs(tail - level)) / abs(level)
+    if change > tolerance:
+        raise MeasureError(f"the last {flat_for:.4g} s move by {change * 100:.3g}% of the final value, "
+                           f"more than {tolerance * 100:.3g}%, so it has not settled")
+    return level
+
+
 # POST SCRIPTS
 
 def post_main(name, compute):

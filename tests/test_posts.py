@@ -9,8 +9,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import core_post  # noqa: E402
+import powerup_post  # noqa: E402
 import startup_post  # noqa: E402
-from measure import ARRIVAL, MeasureError  # noqa: E402
+from measure import ARRIVAL, MeasureError, settle_time  # noqa: E402
 from test_measure import PERIOD, VSUP, clock  # noqa: E402
 
 STEP = 2e-12
@@ -189,3 +190,89 @@ def test_core_stopped_ring_fails(tmp_path):
     write_wrdata(tmp_path / "core_1.2", time, flat)
     with pytest.raises(MeasureError):
         core_post.figures(tmp_path, 1.2)
+
+
+# POWER-UP
+
+RAMP = 10e-9
+TAU = 85e-9
+LEVEL = 0.5
+
+
+def powerup_waves(folder, vsup=1.2, tau=TAU, level=LEVEL, start=0.0, length=3e-6, drift=0.0):
+    """vdd ramps over 10 ns and vrefn moves from start to level with tau after the ramp."""
+    time = np.concatenate((np.linspace(0, RAMP, 11), np.arange(RAMP + 1e-9, length + 0.5e-9, 1e-9)))
+    vdd = np.interp(time, [0, RAMP], [0, vsup])
+    after = np.clip(time - RAMP, 0, None)
+    vrefn = level + (start - level) * np.exp(-after / tau) + drift * time
+    write_wrdata(folder / "powerup", time, [vdd, vrefn])
+
+
+def test_powerup_known_settling(tmp_path):
+    # from 0 to 0.5 V with 85 ns: 1% after ln(100) tau = 391.4 ns, 0.1% after ln(1000) tau = 587.2 ns;
+    # vdd reaches 99.9% of 1.2 V at 9.99 ns
+    powerup_waves(tmp_path)
+    results = powerup_post.figures(tmp_path, 1.2)
+    assert results["vrefn_mv"] == pytest.approx(500, abs=0.01)
+    assert results["settle_1pct_ns"] == pytest.approx(391.4 + 0.01, abs=0.1)
+    assert results["settle_0p1pct_ns"] == pytest.approx(587.2 + 0.01, abs=0.1)
+
+
+def test_powerup_settles_from_above(tmp_path):
+    # from 1 V down to 0.5 V: the band is left at the same ln(100) tau from the other side
+    powerup_waves(tmp_path, start=1.0)
+    assert powerup_post.figures(tmp_path, 1.2)["settle_1pct_ns"] == pytest.approx(391.4, abs=0.1)
+
+
+def test_powerup_longer_tau_settles_later(tmp_path):
+    powerup_waves(tmp_path, tau=2 * TAU)
+    assert powerup_post.figures(tmp_path, 1.2)["settle_1pct_ns"] == pytest.approx(782.8, abs=0.2)
+
+
+def test_settle_time_takes_the_last_exit():
+    # inside the 1% band at 100 ns, out again at 300 ns, inside for good from 400 ns
+    time = np.array([0, 100, 200, 300, 400, 500]) * 1e-9
+    value = np.array([0.0, 0.499, 0.4985, 0.51, 0.5, 0.5])
+    assert settle_time(time, value, 0.5, 0.01) == pytest.approx(350e-9, abs=1e-12)
+
+
+def test_settle_time_inside_from_the_start():
+    time = np.array([0, 1, 2]) * 1e-9
+    assert settle_time(time, np.array([0.5, 0.501, 0.5]), 0.5, 0.01) == 0
+
+
+def test_powerup_not_settled_at_the_end_fails(tmp_path):
+    # with 1 us the last microsecond still moves by 5%
+    powerup_waves(tmp_path, tau=1e-6)
+    with pytest.raises(MeasureError):
+        powerup_post.figures(tmp_path, 1.2)
+
+
+def test_powerup_drifting_tail_fails(tmp_path):
+    # settled, then a drift of 0.1 mV/us through the last microsecond (0.02% of 0.5 V)
+    powerup_waves(tmp_path, drift=100.0)
+    with pytest.raises(MeasureError):
+        powerup_post.figures(tmp_path, 1.2)
+
+
+def test_powerup_short_run_fails(tmp_path):
+    powerup_waves(tmp_path, length=0.8e-6)
+    with pytest.raises(MeasureError):
+        powerup_post.figures(tmp_path, 1.2)
+
+
+def test_powerup_supply_below_its_level_fails(tmp_path):
+    powerup_waves(tmp_path, vsup=1.08)
+    with pytest.raises(MeasureError):
+        powerup_post.figures(tmp_path, 1.2)
+
+
+def test_powerup_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        powerup_post.figures(tmp_path, 1.2)
+
+
+def test_powerup_garbled_file_fails(tmp_path):
+    (tmp_path / "powerup").write_text("0 0 0 0\n1e-9 x 1e-9 0.3\n")
+    with pytest.raises(MeasureError):
+        powerup_post.figures(tmp_path, 1.2)
