@@ -121,11 +121,13 @@ case, and the case stands in signoff/pending until then.
      - With en high while vdd or iref comes up, the stop never acts, and
        the ring can settle in a dead pattern with floating nodes.
      - high
-     - en must stay low until vdd and iref have settled, and every stop
-       must hold en low for at least 5 ns. The ring is never started with
-       en high.
-     - startup bench restarts after a 5 ns stop at codes 0 and 63. A
-       power-up with en high is outside the pin rules and is not simulated.
+     - en must stay low for at least 0.51 us after vdd and iref reach
+       their levels, while vrefn settles, and every stop must hold en low
+       for at least 5 ns. The ring is never started with en high.
+     - startup bench restarts after a 5 ns stop at codes 0 and 63 from a
+       settled bias. powerup bench: vrefn within 1% 373 to 508 ns after
+       the ramp at the four corners (extracted). A power-up with en high
+       is outside the pin rules and is not simulated.
    * - S2
      - test raised together with a tclk rising edge may be taken one period
        late, so the count shifts by one bit and reads half the frequency.

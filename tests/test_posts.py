@@ -241,28 +241,14 @@ def test_settle_time_inside_from_the_start():
     assert settle_time(time, np.array([0.5, 0.501, 0.5]), 0.5, 0.01) == 0
 
 
-def test_powerup_not_settled_at_the_end_fails(tmp_path):
-    # with 1 us the last microsecond still moves by 5%
-    powerup_waves(tmp_path, tau=1e-6)
-    with pytest.raises(MeasureError):
-        powerup_post.figures(tmp_path, 1.2)
-
-
-def test_powerup_drifting_tail_fails(tmp_path):
-    # settled, then a drift of 0.1 mV/us through the last microsecond (0.02% of 0.5 V)
-    powerup_waves(tmp_path, drift=100.0)
-    with pytest.raises(MeasureError):
-        powerup_post.figures(tmp_path, 1.2)
-
-
-def test_powerup_short_run_fails(tmp_path):
-    powerup_waves(tmp_path, length=0.8e-6)
-    with pytest.raises(MeasureError):
-        powerup_post.figures(tmp_path, 1.2)
-
-
-def test_powerup_supply_below_its_level_fails(tmp_path):
-    powerup_waves(tmp_path, vsup=1.08)
+@pytest.mark.parametrize("case", [
+    {"tau": 1e-6},          # the last microsecond still moves by 5%
+    {"drift": 100.0},       # settled, then 0.1 mV/us through the last microsecond (0.02% of 0.5 V)
+    {"length": 0.8e-6},     # shorter than the flat microsecond that the level needs
+    {"vsup": 1.08},         # vdd ends below the 1.2 V that the corner gives
+])
+def test_powerup_unsettled_or_short_run_fails(tmp_path, case):
+    powerup_waves(tmp_path, **case)
     with pytest.raises(MeasureError):
         powerup_post.figures(tmp_path, 1.2)
 

@@ -86,6 +86,14 @@ the extraction with
     signoff extract signoff/core.toml core
     python3 layout/node_table.py build/extracted/core.spice
 
+The wait before en after power-up comes from
+
+    signoff sim signoff/kamphase.toml powerup --corner tt
+
+which ramps vdd and the reference together with en low and prints how long
+vrefn takes to come within 1% and 0.1% of its level (benches/powerup.sp).
+No row uses it, so the whole sign-off run leaves it out.
+
 `make corners` sweeps process, supply and temperature with fixed-seed
 mismatch, runs the crossings and runs the pushing bench with four mismatch
 samples at each of the four corners outside CI, about two CPU hours, and

@@ -14,7 +14,8 @@ A reference mirror takes a 20 uA bench current, and a 6-bit binary DAC sinks
 currents (Ip/In = 0.875 by finger count). Five non-inverting buffers drive
 the phases, each loaded by one standard-cell flop. With en low the ring
 stops at the snapshot n0..n4 = 1 1 0 1 0 with no ring current, while bias
-and DAC keep running, so a start waits for no bias node. A small test block
+and DAC keep running, so once the bias has settled after power-up a start
+waits for no bias node. A small test block
 (rtl/kamphase_test.sv) divides ph0 by 4, counts it over 256 periods of a
 10 MHz tester clock and shifts the count out on sdo.
 
@@ -24,7 +25,7 @@ and DAC keep running, so a start waits for no bias node. A small test block
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V, one supply for analog and test logic |
 | iref | in | 20 uA into the pin, temperature flat, from the tester's source |
-| en | in | 1 runs the ring, 0 stops it at the snapshot. en must stay low until vdd and iref have settled, and every stop must last at least 5 ns |
+| en | in | 1 runs the ring, 0 stops it at the snapshot. en must stay low for at least 0.51 us after vdd and iref reach their levels, while the reference current settles the bias (power-up bench at the four corners on commit 87f9a1e, extracted), and every stop must last at least 5 ns |
 | trim[5:0] | in | DAC code, binary, static while the ring runs |
 | ph[4:0] | out | five phases in arrival order, ph[k] rises T/5 after ph[k-1] |
 | test | in | 1 starts one frequency measurement, 0 holds the test block in reset |
@@ -58,12 +59,13 @@ commit, which also ended SIGNOFF PASS.
 | Smallest swing of the five phases | 102.1% of vdd | at least 90% | trim bench, extracted |
 | Power at the trimmed code, tt | 475 uW | 500 uW | trim bench, extracted |
 | Supply pushing, 1.08 V from 1.2 V | -3.90 to +1.71% | within 8% (stretch 3%, missed) | pushing bench, extracted |
-| Supply pushing, 1.32 V from 1.2 V | -4.78 to +1.91% | within 8% (stretch 3%, missed) | pushing bench, extracted |
+| Supply pushing, 1.32 V from 1.2 V | -4.78 to +1.91% | within 8% at the four corners, missed at ff, 85 C (stretch 3%, missed) | pushing bench, extracted |
 | Supply pushing, 4 corners x 4 seeds | -4.89 to +3.56% at 1.08 V, -5.88 to +3.56% at 1.32 V | 6% (sweep target) | make corners, extracted |
 | Ring node rise from 1.08 to 1.32 V | grows by 18.7% (ss_cold) to 24.8% (ff_cold) | above 0 | pushing bench, extracted |
 | Temperature drift, -20 C from 27 C | -1.52 to +4.10% | within 10% (stretch 4%, missed at ff_cold) | drift bench, extracted |
 | Temperature drift, 85 C from 27 C | -5.12 to +2.53% | within 10% (stretch 4%, missed at ff_cold) | drift bench, extracted |
-| Start-up, enable to full swing | 6.80 ns tt, 7.69 ns worst (ss_cold) | 20 ns | startup bench, extracted |
+| Start-up, enable to full swing, bias settled | 6.80 ns tt, 7.69 ns worst (ss_cold) | 20 ns | startup bench, extracted |
+| vrefn within 1% of its level after power-up, en low | 428 ns tt, 373 to 508 ns over the corners (within 0.1%: 546 to 745 ns) | | powerup bench, `signoff sim` at each corner on commit 87f9a1e, extracted |
 | DAC smallest step, 8 seeds a corner | 0.81 LSB | above 0 | dac bench, schematic |
 | Skewed ring over a plain ring of the same cells, 37 uA | +21.2% tt, +18.3% to +24.7% over the corners | at least 0 | core bench, extracted |
 | Head start (node j when node j-1 crosses mid-rail) | 25.6 to 26.8% of vdd | | core bench, extracted |
@@ -120,18 +122,33 @@ reference comes from the bench's own supply and is not counted.
 
 ## Start-up
 
-The ring starts from its snapshot. Enable to the first ph0 period at full
-swing on every phase takes 6.80 ns at tt and 7.69 ns at worst (ss_cold),
-the worst of a first start and a restart after the shortest 5 ns stop at
-codes 0 and 63 (startup bench, extracted).
+The ring starts from its snapshot. From an en edge with the bias settled,
+enable to the first ph0 period at full swing on every phase takes 6.80 ns
+at tt and 7.69 ns at worst (ss_cold), the worst of a first start and a
+restart after the shortest 5 ns stop at codes 0 and 63 (startup bench,
+extracted).
+
+After power-up the 20 uA reference alone charges the gates of the
+reference mirror's and the DAC's units, so vrefn settles long after vdd and
+the tester's source. With vdd, the reference and the pin drivers ramped
+together from zero over 10 ns, en low and code 63, vrefn comes within 1% of
+its level 428 ns after the ramp at tt and 508 ns at worst (ss_hot), and
+within 0.1% after 626 ns at tt and 745 ns at worst (power-up bench,
+benches/powerup.sp, `signoff sim signoff/kamphase.toml powerup --corner C`
+at each of the four corners on commit 87f9a1e, extracted), which sets the
+wait in the en row of the pin table.
 
 ## Supply pushing and temperature drift
 
 At the code trimmed at 1.2 V the frequency moves by -3.90 to +1.71% at
 1.08 V and by -4.78 to +1.91% at 1.32 V over the corners (pushing bench,
 extracted), and by -4.89 to +3.56% and -5.88 to +3.56% over the corners
-with four mismatch seeds each (`make corners`, doc/corners.md). The ring is
-starved at every corner, so its frequency at a fixed current falls with
+with four mismatch seeds each (`make corners`, doc/corners.md). These
+corners hold the fast process at -20 C alone. At ff and 85 C, inside the
+operating range, the frequency at the code trimmed at 1.2 V falls by more
+than 8% from 1.2 to 1.32 V, and the corner sweep's trim bench picks code 10
+at ff, 1.08 V, 85 C and code 22 at ff, 1.32 V, 85 C (doc/corners.md). The
+ring is starved at every corner, so its frequency at a fixed current falls with
 vdd, and a triode sink on ictl (0.15u/3.5u, gate at vdd) raises the
 starving current with vdd. The stretch rows of 3% are missed at ss_cold,
 1.08 V and at ff_cold, 1.32 V, because one sink cannot serve both corners
