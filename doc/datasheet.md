@@ -135,8 +135,8 @@ together from zero over 10 ns, en low and code 63, vrefn comes within 1% of
 its level 428 ns after the ramp at tt and 508 ns at worst (ss_hot), and
 within 0.1% after 626 ns at tt and 745 ns at worst (power-up bench,
 benches/powerup.sp, `signoff sim signoff/kamphase.toml powerup --corner C`
-at each of the four corners on commit 87f9a1e, extracted), which sets the
-wait in the en row of the pin table.
+at each of the four corners on commit 87f9a1e, extracted, without
+mismatch), which sets the wait in the en row of the pin table.
 
 ## Supply pushing and temperature drift
 
